@@ -1,0 +1,206 @@
+# Bench measurements from OUT waveforms
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .decode import DecodeError, Edge, decode_edges
+
+# Run lengths and windows, shared with the decks
+CONVERT_INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
+CONVERT_SETTLE = 40e-6
+OFFSET_SETTLE = 40e-6
+LINEARITY_PAIRS = 4
+LINEARITY_STEPS = 9
+WAKE_TOLERANCE = 0.02
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def read_trace(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform (did the simulation run?)")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise MeasureError(f"{path}: the first line names no vectors")
+    columns = [[] for _ in names]
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: '{line.strip()[:60]}' is not a row of numbers") from None
+        if len(values) != len(names) or not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: expected {len(names)} finite numbers")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 3:
+        raise MeasureError(f"{path}: fewer than three samples")
+    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
+        raise MeasureError(f"{path}: time does not advance")
+    return {name.lower(): column for name, column in zip(names, columns)}
+
+
+def crossings(times, values, threshold):
+    """Edges where the values cross the threshold, with the time interpolated."""
+    found, above = [], values[0] > threshold
+    for index in range(1, len(values)):
+        now = values[index] > threshold
+        if now != above:
+            share = (threshold - values[index - 1]) / (values[index] - values[index - 1])
+            found.append(Edge(times[index - 1] + share * (times[index] - times[index - 1]), now))
+            above = now
+    return found
+
+
+def pairs_between(edges, start, stop, b):
+    """Decoded pulse pairs that begin at or after start and end by stop."""
+    return [sample for sample in decode_edges(edges, b)
+            if sample.time - (sample.high + sample.low) / 2 >= start and sample.time + (sample.high + sample.low) / 2 <= stop]
+
+
+def duty(samples):
+    high = sum(sample.high for sample in samples)
+    return high / (high + sum(sample.low for sample in samples))
+
+
+def output_edges(trace, vdd, column="v(out)"):
+    if column not in trace:
+        raise MeasureError(f"the waveform has no {column} (only {', '.join(trace)})")
+    return crossings(trace["time"], trace[column], vdd / 2)
+
+
+def line_fit(points):
+    """Least-squares slope and intercept through (x, y) points."""
+    count = len(points)
+    if count < 2:
+        raise MeasureError("a line needs two points or more")
+    mean_x = sum(x for x, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    if spread == 0:
+        raise MeasureError("every point has the same input")
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+    return slope, mean_y - slope * mean_x
+
+
+# Benches
+
+def convert(folder, vdd, b):
+    """Period at zero input and decoded error at each input, from settled pairs."""
+    for name, share in CONVERT_INPUTS.items():
+        trace = read_trace(folder / f"convert_{name}.txt")
+        samples = pairs_between(output_edges(trace, vdd), CONVERT_SETTLE, trace["time"][-1], b)
+        if len(samples) < 2:
+            raise MeasureError(f"convert_{name}: {len(samples)} settled pulse pairs after {CONVERT_SETTLE * 1e6:g} us, 2 needed")
+        decoded = sum(sample.x for sample in samples) / len(samples)
+        error = 100 * (decoded - share * b) / b
+        print(f"pairs_{name} = {len(samples)}")
+        print(f"duty_{name} = {duty(samples):.6f}")
+        print(f"x_{name}_mv = {1e3 * decoded:.4f}")
+        print(f"err_pct_fs = {error:.5f}")
+        if name == "zero":
+            period = sum(sample.high + sample.low for sample in samples) / len(samples)
+            print(f"period_us = {1e6 * period:.5f}")
+
+
+def wake(folder, vdd, b):
+    """PD release to the rising edge of the first high pulse within tolerance of its settled width."""
+    for name in CONVERT_INPUTS:
+        trace = read_trace(folder / f"wake_{name}.txt")
+        if "v(pd)" not in trace:
+            raise MeasureError(f"wake_{name}: the waveform has no v(pd)")
+        releases = [edge.time for edge in crossings(trace["time"], trace["v(pd)"], vdd / 2) if not edge.rising]
+        if len(releases) != 1:
+            raise MeasureError(f"wake_{name}: {len(releases)} PD releases, 1 expected")
+        edges = [edge for edge in output_edges(trace, vdd) if edge.time > releases[0]]
+        highs = [(rise.time, fall.time - rise.time) for rise, fall in zip(edges, edges[1:]) if rise.rising and not fall.rising]
+        if len(highs) < 4:
+            raise MeasureError(f"wake_{name}: {len(highs)} high pulses after release, 4 needed")
+        settled = (highs[-1][1] + highs[-2][1]) / 2
+        if abs(highs[-1][1] - highs[-2][1]) > WAKE_TOLERANCE * settled:
+            raise MeasureError(f"wake_{name}: the high width is still moving at the end of the run")
+
+        # take the first pulse from which every later one is within tolerance
+        first = len(highs) - 2
+        while first > 0 and abs(highs[first - 1][1] - settled) <= WAKE_TOLERANCE * settled:
+            first -= 1
+        print(f"width_{name}_us = {1e6 * settled:.4f}")
+        print(f"t_wake_us = {1e6 * (highs[first][0] - releases[0]):.4f}")
+
+
+def linearity(folder, vdd, b):
+    """Largest distance of the duty cycle from its least-squares line, in percent of the fitted span."""
+    trace = read_trace(folder / "linearity.txt")
+    for column in ("v(vin)", "v(vcm)"):
+        if column not in trace:
+            raise MeasureError(f"linearity: the waveform has no {column}")
+    times, inputs = trace["time"], [vin - vcm for vin, vcm in zip(trace["v(vin)"], trace["v(vcm)"])]
+
+    # find the steps from the input waveform
+    starts = [0.0] + [times[index] for index in range(1, len(times)) if abs(inputs[index] - inputs[index - 1]) > 0.01 * b]
+    steps = [start for index, start in enumerate(starts) if index == 0 or start - starts[index - 1] > 1e-6]
+    if len(steps) != LINEARITY_STEPS:
+        raise MeasureError(f"linearity: {len(steps)} input steps, {LINEARITY_STEPS} expected")
+    bounds = steps[1:] + [times[-1]]
+    edges = output_edges(trace, vdd)
+    points = []
+    for start, stop in zip(steps, bounds):
+        samples = pairs_between(edges, start, stop, b)
+        if len(samples) < LINEARITY_PAIRS + 2:
+            raise MeasureError(f"linearity: step at {1e6 * start:.1f} us holds {len(samples)} pairs, "
+                               f"{LINEARITY_PAIRS + 2} needed to settle")
+        level = [value for time, value in zip(times, inputs) if start + 0.5 * (stop - start) < time < stop]
+        points.append((sum(level) / len(level), duty(samples[-LINEARITY_PAIRS:])))
+    slope, intercept = line_fit(points)
+    span = slope * b
+    if span <= 0:
+        raise MeasureError(f"linearity: the duty cycle falls with the input (slope {slope:.4g}/V)")
+    worst = max(abs(value - (slope * x + intercept)) for x, value in points)
+    for x, value in points:
+        print(f"duty_at_{1e3 * x:+.0f}mv = {value:.6f}".replace("+", "p").replace("-", "m"))
+    print(f"span = {span:.6f}")
+    print(f"inl_pct_fs = {100 * worst / span:.5f}")
+
+
+def offset(folder, vdd, b):
+    """Duty cycle at zero input less 50%, in percent of the full-scale duty span of 0.5."""
+    trace = read_trace(folder / "offset.txt")
+    samples = pairs_between(output_edges(trace, vdd), OFFSET_SETTLE, trace["time"][-1], b)
+    if len(samples) < 2:
+        raise MeasureError(f"offset: {len(samples)} settled pulse pairs, 2 needed")
+    print(f"duty_offset_pct_fs = {100 * (duty(samples) - 0.5) / 0.5:.5f}")
+
+
+BENCHES = {"convert": convert, "wake": wake, "linearity": linearity, "offset": offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nerasdm.measure", description="Figures from a bench's waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="supply (default $SIGNOFF_VDD)")
+    parser.add_argument("-b", type=float, default=os.environ.get("SIGNOFF_B"), help="reference b (default $SIGNOFF_B)")
+    args = parser.parse_args(argv)
+    if args.vdd is None or args.b is None:
+        parser.error("give --vdd and -b, or run under signoff")
+    print(f"measuring {args.bench} in {args.folder}", file=sys.stderr)
+    try:
+        BENCHES[args.bench](Path(args.folder), args.vdd, args.b)
+    except (MeasureError, DecodeError) as error:
+        print(f"error: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

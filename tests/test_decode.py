@@ -1,0 +1,92 @@
+# Decoder tests
+
+from pathlib import Path
+
+import pytest
+
+from nerasdm.decode import DecodeError, Edge, Word, decode_edges, decode_file, decode_words
+
+CASES = Path(__file__).parent / "cases"
+
+
+# known duty
+@pytest.mark.parametrize("name, x", [("train_plus.txt", 0.3), ("train_minus.txt", -0.12)])
+def test_train_of_known_duty(name, x):
+    samples = decode_file(CASES / name, 0.6)
+    assert len(samples) == 5
+    assert all(sample.x == pytest.approx(x, abs=1e-6) for sample in samples)
+
+
+def test_sign_and_scale_follow_b():
+    high, low = 30e-6, 10e-6
+    assert decode_edges([Edge(0, True), Edge(high, False), Edge(high + low, True)], 0.6)[0].x == pytest.approx(0.3)
+    assert decode_edges([Edge(0, True), Edge(low, False), Edge(high + low, True)], 0.6)[0].x == pytest.approx(-0.3)
+    assert decode_edges([Edge(0, True), Edge(high, False), Edge(high + low, True)], 1.2)[0].x == pytest.approx(0.6)
+
+
+def test_pair_starts_at_a_rising_edge():
+    edges = [Edge(0, False), Edge(1e-6, True), Edge(4e-6, False), Edge(5e-6, True)]
+    samples = decode_edges(edges, 0.6)
+    assert [(sample.high, sample.low) for sample in samples] == [pytest.approx((3e-6, 1e-6))]
+
+
+# refused input
+def test_swapped_edges_keep_what_was_decoded():
+    with pytest.raises(DecodeError, match="edge 5 .* two rising edges") as caught:
+        decode_file(CASES / "train_swapped.txt", 0.6)
+    assert caught.value.index == 5
+    assert [round(sample.x, 6) for sample in caught.value.decoded] == [0.3, 0.3]
+
+
+def test_garbled_line_keeps_what_was_decoded():
+    with pytest.raises(DecodeError, match=r"train_garbled.txt:8: '2.1e-05 high'") as caught:
+        decode_file(CASES / "train_garbled.txt", 0.6)
+    assert len(caught.value.decoded) == 2
+
+
+def test_time_must_advance():
+    with pytest.raises(DecodeError, match="edge 2 .* does not advance"):
+        decode_edges([Edge(1e-6, True), Edge(2e-6, False), Edge(2e-6, True)], 0.6)
+
+
+def test_missing_file_fails():
+    with pytest.raises(FileNotFoundError):
+        decode_file(CASES / "absent.txt", 0.6)
+
+
+# counted words
+def test_words_decode_at_50_ns():
+    samples = decode_file(CASES / "words_plain.txt", 0.6, words=True)
+    assert [sample.high for sample in samples] == pytest.approx([20e-6, 20e-6])
+    assert all(sample.x == pytest.approx(0.6 * 267 / 533) for sample in samples)
+
+
+def test_overrun_never_pairs_across_lost_words():
+    samples = decode_file(CASES / "words_overrun.txt", 0.6, words=True)
+    assert [round(sample.x, 6) for sample in samples] == [0.0, 0.3]
+
+
+def test_partial_word_drops_its_pair():
+    words = [Word(1, 100, partial=True), Word(0, 300), Word(1, 300), Word(0, 100)]
+    assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [0.3]
+    words = [Word(1, 300), Word(0, 100, partial=True), Word(1, 100), Word(0, 300)]
+    assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [-0.3]
+
+
+def test_saturation_drops_the_next_pair():
+    words = [Word(1, 1023, saturated=True), Word(1, 500), Word(0, 100), Word(1, 100), Word(0, 300), Word(1, 200), Word(0, 200)]
+    assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [-0.3, 0.0]
+
+
+@pytest.mark.parametrize("word, text", [
+    (Word(2, 100), "level must be 0 or 1"),
+    (Word(0, 0), "count must lie"),
+    (Word(0, 1024), "count must lie"),
+    (Word(1, 100, saturated=True), "saturated word holds 1023"),
+    (Word(0, 100), "level repeats"),
+])
+def test_garbled_word_is_refused(word, text):
+    words = [Word(1, 200), Word(0, 200), Word(1, 300), Word(0, 100)]
+    with pytest.raises(DecodeError, match=f"word 4 .*{text}") as caught:
+        decode_words(words + [word], 0.6)
+    assert len(caught.value.decoded) == 2
