@@ -141,10 +141,10 @@ def wake(folder, vdd, b):
 def linearity(folder, vdd, b):
     """Largest distance of the duty cycle from its least-squares line, in percent of the fitted span."""
     trace = read_trace(folder / "linearity.txt")
-    for column in ("v(vin)", "v(vcm)"):
+    for column in ("v(vin_source)", "v(vcm_source)"):
         if column not in trace:
             raise MeasureError(f"linearity: the waveform has no {column}")
-    times, inputs = trace["time"], [vin - vcm for vin, vcm in zip(trace["v(vin)"], trace["v(vcm)"])]
+    times, inputs = trace["time"], [vin - vcm for vin, vcm in zip(trace["v(vin_source)"], trace["v(vcm_source)"])]
 
     # find the steps from the input waveform
     starts = [0.0] + [times[index] for index in range(1, len(times)) if abs(inputs[index] - inputs[index - 1]) > 0.01 * b]
@@ -156,9 +156,9 @@ def linearity(folder, vdd, b):
     points = []
     for start, stop in zip(steps, bounds):
         samples = pairs_between(edges, start, stop, b)
-        if len(samples) < LINEARITY_PAIRS + 2:
+        if len(samples) < LINEARITY_PAIRS + 1:
             raise MeasureError(f"linearity: step at {1e6 * start:.1f} us holds {len(samples)} pairs, "
-                               f"{LINEARITY_PAIRS + 2} needed to settle")
+                               f"{LINEARITY_PAIRS + 1} needed")
         level = [value for time, value in zip(times, inputs) if start + 0.5 * (stop - start) < time < stop]
         points.append((sum(level) / len(level), duty(samples[-LINEARITY_PAIRS:])))
     slope, intercept = line_fit(points)

@@ -94,7 +94,7 @@ def linearity_case(tmp_path, bends):
         while index + 1 < len(starts) and time >= starts[index + 1]:
             index += 1
         vin.append(0.9 + inputs[index])
-    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin)": vin, "v(vcm)": [0.9] * len(times)})
+    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin_source)": vin, "v(vcm_source)": [0.9] * len(times)})
 
 
 @pytest.mark.parametrize("bends, expected", [
@@ -117,7 +117,7 @@ def test_linearity_of_a_straight_line_is_zero(tmp_path, capsys):
 
 def test_linearity_needs_nine_steps(tmp_path):
     times, out = square([(0.0, 20)])
-    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin)": [0.9] * len(times), "v(vcm)": [0.9] * len(times)})
+    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin_source)": [0.9] * len(times), "v(vcm_source)": [0.9] * len(times)})
     with pytest.raises(measure.MeasureError, match="1 input steps"):
         measure.linearity(tmp_path, VDD, B)
 

@@ -1,0 +1,120 @@
+* Integrator OTA loop phase margin
+
+.include ../cells/nerasdm_integrator.sp
+
+.param vac=1 iac=0
+
+.subckt loop_copy vdd vcms ota y
+IBIAS vdd ib 0.5u
+RVIN vcms vin 1k
+RVCM vcms vcm 1k
+RZ vcms z 1k
+XOTA vdd 0 vcm x ota ib vdd nerasdm_ota
+XNET vdd 0 vin z vcm x y vdd nerasdm_integrator_network
+
+* give .op a DC path across C
+RDC x y 10meg
+
+* load Y like the comparator divider
+XRA y s 0 sky130_fd_pr__res_high_po w=0.35 l=513
+XRB s divider 0 sky130_fd_pr__res_high_po w=0.35 l=1026
+RDIV divider vcms 1k
+CwS s 0 20f
+.ends loop_copy
+
+* feed supplies
+VDD vdd 0 {vdd}
+VCMS vcms 0 {vcm}
+VLOW low 0 {vcm-0.5}
+
+* set the load current to 0.5 V over R/3
+* The reference is a res_high_po resistor, so the 1.5 uA load follows R across corners.
+XRL vcms sense 0 sky130_fd_pr__res_high_po w=0.35 l=342
+VSENSE sense low 0
+
+* copy 1, no load
+X1 vdd vcms ota1 y1 loop_copy
+VP1 ota1 y1 DC 0 AC {vac}
+IP1 0 y1 DC 0 AC {iac}
+
+* copy 2, 1.5 uA drawn from Y
+X2 vdd vcms ota2 y2 loop_copy
+VP2 ota2 y2 DC 0 AC {vac}
+IP2 0 y2 DC 0 AC {iac}
+FL2 y2 0 VSENSE 1
+
+* copy 3, 1.5 uA pushed into Y
+X3 vdd vcms ota3 y3 loop_copy
+VP3 ota3 y3 DC 0 AC {vac}
+IP3 0 y3 DC 0 AC {iac}
+FL3 0 y3 VSENSE 1
+
+.control
+save v(ota1) v(y1) v(x1.x) i(vp1) v(ota2) v(y2) v(x2.x) i(vp2) v(ota3) v(y3) v(x3.x) i(vp3) v(vcms) i(vsense)
+
+* check the operating point
+op
+let ydc = 0
+let n = 1
+while n < 4
+  let offset = 1000*(v(y{$&n}) - v(vcms))
+  echo "copy $&n: Y - VCM $&offset mV"
+  if abs(offset) > abs(ydc)
+    let ydc = offset
+  end
+  let n = n + 1
+end
+echo "y_dc_mv = $&ydc"
+
+* inject voltage
+echo "ac run with voltage injection"
+ac dec 40 1 1g
+
+* inject current
+echo "ac run with current injection"
+alterparam vac=0
+alterparam iac=1
+reset
+ac dec 40 1 1g
+
+* combine both runs and keep the worst copy
+let pmlow = 360
+let n = 1
+while n < 4
+  let va = ac1.v(ota{$&n})
+  let vb = ac1.v(y{$&n})
+  let tv = -va/vb
+  let i1 = i(vp{$&n})
+  let ti = -i1/(i1 + 1)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let fc = 0
+  let phc = 0
+  meas ac fc when tdb=0 cross=1
+  meas ac phc find tph at=$&fc
+  let margin = 180 + phc
+
+  * A failed measure keeps the old value, so a copy without a crossing is given zero margin.
+  if fc < 1
+    echo "copy $&n: no unity-gain crossing"
+    let margin = 0
+  end
+  let crossover = fc/1e6
+  let av = db(ac1.v(ota{$&n})/ac1.v(x{$&n}.x))
+  let gain = av[0]
+  echo "copy $&n: pm $&margin deg, ugf $&crossover MHz, dc gain $&gain dB"
+  if margin < pmlow
+    let pmlow = margin
+    let ugflow = crossover
+    let gainlow = gain
+  end
+  let n = n + 1
+end
+
+echo "pm_deg = $&pmlow"
+echo "ugf_mhz = $&ugflow"
+echo "gain_db = $&gainlow"
+.endc
+
+.end
