@@ -5,21 +5,18 @@
 .param vac=1 iac=0
 
 .subckt loop_copy vdd vcms ota y
-IBIAS vdd ib 0.5u
 RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ vcms z 1k
+XBIAS vdd 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
 XOTA vdd 0 vcm x ota ib vdd nerasdm_ota
 XNET vdd 0 vin z vcm x y vdd nerasdm_integrator_network
 
 * give .op a DC path across C
 RDC x y 10meg
 
-* load Y like the comparator divider
-XRA y s 0 sky130_fd_pr__res_high_po w=0.35 l=513
-XRB s divider 0 sky130_fd_pr__res_high_po w=0.35 l=1026
-RDIV divider vcms 1k
-CwS s 0 20f
+* load Y with the comparator
+XSCHMITT vdd 0 y z vcm c ibcmp vdd nerasdm_schmitt
 .ends loop_copy
 
 * feed supplies

@@ -15,14 +15,14 @@ set wr_vecnames
 save v(out) v(pd)
 alterparam xrel=-0.5
 reset
-tran 50n 122u
+tran 50n 125u
 wrdata wake_minus.txt v(pd) v(out)
 alterparam xrel=0
 reset
-tran 50n 122u
+tran 50n 125u
 wrdata wake_zero.txt v(pd) v(out)
 alterparam xrel=0.5
 reset
-tran 50n 122u
+tran 50n 125u
 wrdata wake_plus.txt v(pd) v(out)
 .endc

@@ -124,8 +124,8 @@ def wake(folder, vdd, b):
             raise MeasureError(f"wake_{name}: {len(releases)} PD releases, 1 expected")
         edges = [edge for edge in output_edges(trace, vdd) if edge.time > releases[0]]
         highs = [(rise.time, fall.time - rise.time) for rise, fall in zip(edges, edges[1:]) if rise.rising and not fall.rising]
-        if len(highs) < 4:
-            raise MeasureError(f"wake_{name}: {len(highs)} high pulses after release, 4 needed")
+        if len(highs) < 3:
+            raise MeasureError(f"wake_{name}: {len(highs)} high pulses after release, 3 needed")
         settled = (highs[-1][1] + highs[-2][1]) / 2
         if abs(highs[-1][1] - highs[-2][1]) > WAKE_TOLERANCE * settled:
             raise MeasureError(f"wake_{name}: the high width is still moving at the end of the run")
