@@ -63,6 +63,11 @@ while n < 4
 end
 echo "y_dc_mv = $&ydc"
 
+* A margin read around a saturated stage is worthless, so an operating point off by more than 50 mV voids the run.
+if abs(ydc) > 50
+  echo "error: the operating point puts Y $&ydc mV from VCM"
+end
+
 * inject voltage
 echo "ac run with voltage injection"
 ac dec 40 1 1g

@@ -71,8 +71,8 @@ A second review of the plan added the two cases at the end of the table.
      - The Tian-probe bench has no DC operating point, since nothing returns Y to the virtual ground
        with C open.
      - moderate
-     - 10 MOhm across C in the loop bench only, and the bench prints Y less VCM at the operating
-       point.
+     - 10 MOhm across C in the loop bench only. The bench prints Y less VCM at the operating point
+       and voids its run when that is over 50 mV.
      - integrator_phase_margin
    * - 10
      - Counting at 50 ns gives 44.7 dB at tt and 42.5 dB at fast_hot when SNDR is taken over the
@@ -100,3 +100,20 @@ A second review of the plan added the two cases at the end of the table.
      - The extracted core runs every row in the models configuration, and its analog configuration
        gets its own locked limits file with one row.
      - lock check (pending until the core is drawn)
+   * - 14
+     - After the reader stalls, the capture register is overwritten and overrun is set, but the drop
+       rules ignore overrun. A high word of +0.5b read before the stall then pairs with a low word
+       of -0.5b read after it, and decodes to zero, an input that neither half-period had.
+     - serious
+     - A word with overrun set follows lost words. The decoder discards an unpaired word before it
+       and never pairs across it. The counting logic must store overrun with the word that replaces
+       a lost one.
+     - decoder test with two lost words (words_overrun); logic bench (pending)
+   * - 15
+     - The phase margin was planned at zero load current, but near full scale the capacitor and the
+       divider take up to 1.5 uA from the output stage, which lowers the gm of the output PMOS and
+       the second pole.
+     - moderate
+     - The loop bench loads Y with 0, +1.5 and -1.5 uA, scaled with R, and the row takes the lowest
+       margin. At tt the margin is 99 degrees unloaded and 82 degrees with 1.5 uA pushed into Y.
+     - integrator_phase_margin (loop bench at tt, 2026-12-20)

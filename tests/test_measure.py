@@ -162,3 +162,19 @@ def test_offset_is_percent_of_the_duty_span(tmp_path, capsys, x, expected):
     write(tmp_path / "offset.txt", {"time": times, "v(out)": out})
     measure.offset(tmp_path, VDD, B)
     assert figures(capsys)["duty_offset_pct_fs"] == [pytest.approx(expected, abs=0.01)]
+
+
+def test_wake_with_two_pulses_fails(tmp_path):
+    for name in measure.CONVERT_INPUTS:
+        wake_case(tmp_path, name, [])
+    path = tmp_path / "wake_minus.txt"
+    lines = path.read_text().split("\n")
+    path.write_text("\n".join(lines[:4 + 2 * 4]) + "\n")
+    with pytest.raises(measure.MeasureError, match="2 high pulses after release, 3 needed"):
+        measure.wake(tmp_path, VDD, B)
+
+
+# command line
+def test_command_fails_on_a_missing_run(tmp_path, capsys):
+    assert measure.main(["convert", "--folder", str(tmp_path), "--vdd", "1.8", "-b", "0.6"]) == 1
+    assert "error: " in capsys.readouterr().out

@@ -1,0 +1,163 @@
+# nerasdm
+
+nerasdm is a clockless asynchronous sigma-delta modulator (ASDM) hard macro on SKY130 1.8 V devices, made for
+wearable ECG and EEG sensor nodes that convert a few slow channels in bursts. An active-RC integrator sums the
+input and a fed-back reference of plus or minus b, and a Schmitt trigger closes the loop through a
+transmission-gate driver. The loop oscillates by itself with a 20 us period at zero input, and the input sets the
+duty cycle of OUT. No clock reaches the analog part. A counter in the digital domain quantizes the high and low
+widths, and each pulse pair decodes to one input value.
+
+```
+                 +------------------------- nerasdm ---------------------------+
+                 |                                                             |
+  PD ------------+--> bias (beta multiplier, start-up) --RDY--+                |
+                 |          | IBOTA            | IBCMP        | EN (all blocks)|
+                 |          v                  v              v                |
+  VIN --Rin--sw--+--> integrator (OTA, C) --Y--> Schmitt trigger --C--> driver-+--> OUT
+  VCM -----------+         ^   X                 (Ra/Rb sum of Y and Z)   |    |
+                 |         +------Rf------------------------ Z <----------+    |
+  VREFP, VREFN --+-------------------------------------------------------^     |
+                 +-------------------------------------------------------------+
+```
+
+With x = VIN - VCM, each high width is 2 kappa delta/(b - x) and each low width 2 kappa delta/(b + x), where
+kappa = R C and delta = b Ra/Rb. The decoded input of a pulse pair is x = b (high - low)/(high + low), and the duty
+cycle is (1 + x/b)/2. These are the ASDM relations of the conference paper on an asynchronous sigma-delta
+analog-to-digital converter with a double-buffered serial output interface, section 3.
+
+## Results
+
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout),
+in the run `signoff run signoff/nerasdm.toml` of 2026-12-20 on this tree, which ended SIGNOFF OPEN. The typical
+corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff,
+1.98 V, 85 C with low ones.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| period_typical, period at zero input | 19 to 21 us, tt | 20.16 us | | | met |
+| conversion_error, decoded input less applied, worst of -0.5b, 0, +0.5b | within 2% FS | 0.151% | -0.173% | 0.157% | met |
+| wake_up, PD release to the first settled high pulse, worst input | at most 50 us | 12.4 us | 15.8 us | 9.7 us | met |
+| wake_up_fast (stretch) | at most 25 us | 12.4 us | 15.8 us | 9.7 us | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.035% | 0.004% | 0.013% | met |
+| active_current, VDD at zero input | at most 20 uA, tt | 7.93 uA | | | met |
+| powerdown_current, VDD, VIN, VCM, VREFP and VREFN | at most 200 nA | 0.21 nA | 0.11 nA | 22.2 nA | met |
+| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -1.49% to 1.63% | | | met |
+| integrator_phase_margin, lowest of three load currents | at least 60 deg | 81.5 deg | 81.3 deg | 80.5 deg | met |
+| bias_startup, reference current within 5% | at most 10 us | 1.10 us | 1.07 us | 0.89 us | met |
+| model_period, model_duty, sndr | | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | not built |
+
+The rows that are not built yet stand in `signoff/pending`, which `make test` prints at the end, together with
+the parts of the design that don't exist yet.
+
+## Using it
+
+You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Python 3 and `signoff`, the project's sign-off command.
+`signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed
+off. A run that ends SIGNOFF OPEN has met everything except the items of `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
+| `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis) |
+
+CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+
+## Ports
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| VIN | analog in | VCM - 0.3 V to VCM + 0.3 V | Rin to the virtual ground, opened in PD |
+| VCM | reference in | VDD/2 | mid-scale |
+| VREFP, VREFN | reference in | VCM + 0.6 V, VCM - 0.6 V | about 1.2 uA running, none in PD |
+| PD | digital in | VDD logic | high: bias off, C shorted, Z parked, OUT low |
+| OUT | digital out | VDD logic | asynchronous, duty (1 + x/b)/2 |
+
+## Blocks
+
+Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for each size beside the device.
+
+| Block | File | Content |
+|---|---|---|
+| bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm, 0.25 uA a branch), start-up injector gated by PD and a current detector, bias-ready output RDY, four 0.5 uA outputs of which two are spares for a second channel |
+| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 48 um2, pfet_01v8_lvt loads of 42 um2, output PMOS of four load units at four times the load current, 1.25 pF with 65 kOhm nulling resistor |
+| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 1.0 MOhm, C = 4 x 34 x 34 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf |
+| Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
+| driver | `nerasdm_driver.sp` | break-before-make gates from VREFP and VREFN to Z, Z park gate to VCM, OUT buffer held low in PD |
+| core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver |
+| top | `nerasdm.sp` | bias and core, with RDY as the enable of the core |
+
+The block benches give these figures. Each was run once with `make BENCH CORNER=...` on 2026-12-20, on the
+schematic.
+
+| Figure | Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| bias output current (ib_ua) | startup | 0.507 uA | 0.417 uA | 0.675 uA |
+| bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
+| RDY after PD release (t_rdy_us) | startup | 2.43 us | 3.60 us | 1.70 us |
+| integrator supply while ramping (i_int_ua) | ramp | 4.38 uA | 4.38 uA | 4.36 uA |
+| effective R C (kappa_us) | ramp | 9.71 us | 11.83 us | 7.87 us |
+| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 2.27 uA | 2.20 uA | 2.37 uA |
+| hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.0 mV | 303.8 mV |
+| delay at the upper and lower threshold | hysteresis | 78, 97 ns | 89, 94 ns | 74, 111 ns |
+| VREFP and VREFN gate on-resistance | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
+
+At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator short, Z (to VREFP)
+and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high pulse already has
+its full width.
+
+The decks in `benches/` are plain ngspice decks, one a bench, that `signoff` runs at each corner. Figures that
+ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the wake-up pulse) come from
+`nerasdm/measure.py`, which reads the waveforms that the deck writes into its run folder.
+
+| Bench | What it runs |
+|---|---|
+| convert | the whole converter at -0.5b, 0 and +0.5b, 150 us each |
+| wake | three PD releases at -0.5b, 0 and +0.5b, 125 us each |
+| linearity | nine DC steps across full scale, each six periods of its input at slow_cold, 1.62 ms |
+| active, powerdown | mean currents, running at zero input and in PD at full-scale input |
+| offset | zero input after release, 150 us, in 30 fixed-seed mismatch samples at tt |
+| loop | Tian probe between the OTA output and Y, with the real bias and Schmitt trigger, 10 MOhm across C for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
+| startup | a 100 us supply ramp, then a PD pulse, with the bias outputs in NMOS diode loads |
+| ramp, hysteresis | the integrator's effective R C and the Schmitt trigger's thresholds and delays, for the model |
+
+## Decoder
+
+`nerasdm/decode.py` turns a train of OUT edges, or the words of the counting logic, into one input value a pulse
+pair.
+
+```
+python3 -m nerasdm.decode tests/cases/train_plus.txt
+python3 -m nerasdm.decode --words tests/cases/words_overrun.txt
+```
+
+An edge file holds `time_s level` lines and a word file `level count partial saturated overrun` lines, with
+counts of 50 ns. A pair is a high width and the low width after it. The decoder drops every pair that holds a
+partial or saturated word and the first pair after a saturated word. A word with overrun set follows lost
+words, so the decoder never pairs across it and discards an unpaired word before it. A refused edge, word or line
+raises `DecodeError`, whose message names it and whose `decoded` holds every sample decoded before it.
+
+## Counting logic
+
+The counting logic, `nerasdm_tdc`, is not built yet. It will synchronize OUT with two flops, count each half-period
+at 20 MHz in 10 bits into a capture register and then a double-buffered output register with a valid flag that
+ack clears, and mark the first word after reset or PD partial. At 1023 counts it emits a saturated word with the
+present level and restarts. When a word is lost because the reader stalled, overrun must be stored with the word
+that replaces it, so that the decoder knows that words are missing before that word.
+
+## Faults
+
+`signoff run` plants two faults in a copy of the project, each a slip a designer could make, and requires that a
+row then fails.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, so it conducts through PD | powerdown_current |
+| `tests/faults/short_rb_string.patch` | three Rb units where four belong, so Ra/Rb is 2/3 | period_typical |
+
+## Documents
+
+`doc/design_review.rst` holds the review of the plan with the run that covers each finding, and
+`doc/design_notes.rst` every design failure met so far, with its cause and fix.
