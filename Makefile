@@ -11,7 +11,7 @@ all: run
 
 # Install the Python packages the tests import
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Whole converter at the typical corner: period, duty and decoded input
 run: setup

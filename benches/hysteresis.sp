@@ -16,8 +16,9 @@ Vsensen refn_sense vrefn 0
 * release EN after 2 us of power-down
 Ven en 0 PWL(0 0 2u 0 2.01u {vdd})
 
-* start the bias current with EN, as the bias block does
-Iib vdd ib PWL(0 0 2u 0 2.01u 0.5u)
+* bias running from the start, on its own supply
+Vbias vdd_bias 0 PWL(0 0 100n {vdd})
+Xbias vdd_bias 0 0 rdy ibota ib ibspare1 ibspare2 nerasdm_bias
 
 * sweep Y across both thresholds at 0.05 V/us
 Vy y_source 0 PWL(0 0 100n {vcm} 3u {vcm} 12u {vcm-0.45} 30u {vcm+0.45} 48u {vcm-0.45} 66u {vcm+0.45} 70u {vcm+0.25})

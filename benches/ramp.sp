@@ -6,7 +6,6 @@
 VDD vdd 0 {vdd}
 VCMS vcms 0 {vcm}
 VREFP refp 0 {vcm+b}
-IBIAS vdd ib 0.5u
 RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ refp z 1k
@@ -14,6 +13,9 @@ RZ refp z 1k
 * release EN at 1 us
 VEN en 0 PWL(0 0 1u 0 1.002u {vdd})
 
+* bias running from the start, on its own supply
+VBIAS vdd_bias 0 {vdd}
+XBIAS vdd_bias 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
 XDUT vdd 0 vin z vcm y ib en nerasdm_integrator
 
 .control

@@ -89,19 +89,19 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver |
 | top | `nerasdm.sp` | bias and core, with RDY as the enable of the core |
 
-The block benches give these figures. Each was run once with `make BENCH CORNER=...` on 2026-12-20, on the
-schematic.
+The block benches give these figures, with the bias block feeding each block from its own supply. Each was run
+once with `make BENCH CORNER=...` on 2026-12-20, on the schematic.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | bias output current (ib_ua) | startup | 0.507 uA | 0.417 uA | 0.675 uA |
 | bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
 | RDY after PD release (t_rdy_us) | startup | 2.43 us | 3.60 us | 1.70 us |
-| integrator supply while ramping (i_int_ua) | ramp | 4.38 uA | 4.38 uA | 4.36 uA |
-| effective R C (kappa_us) | ramp | 9.71 us | 11.83 us | 7.87 us |
-| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 2.27 uA | 2.20 uA | 2.37 uA |
-| hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.0 mV | 303.8 mV |
-| delay at the upper and lower threshold | hysteresis | 78, 97 ns | 89, 94 ns | 74, 111 ns |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 3.93 uA | 3.15 uA | 5.41 uA |
+| effective R C (kappa_us) | ramp | 9.71 us | 11.86 us | 7.83 us |
+| Schmitt trigger and driver supply, bias input not counted (i_vdd_ua) | hysteresis | 1.80 uA | 1.42 uA | 2.50 uA |
+| hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.5 mV | 303.0 mV |
+| delay at the upper and lower threshold | hysteresis | 78, 96 ns | 99, 105 ns | 60, 94 ns |
 | VREFP and VREFN gate on-resistance | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
 At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator short, Z (to VREFP)
