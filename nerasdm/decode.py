@@ -74,7 +74,8 @@ def decode_words(words, b, clock_period=CLOCK_PERIOD):
 
     A pair is dropped when it holds a partial or saturated word, or is the first pair after a
     saturated word. An overrun word says that words were lost before it, so no pair is made
-    across it and any unpaired earlier word is discarded.
+    across it and any unpaired earlier word is discarded. Sample times count from the first word
+    and leave lost words out.
     """
     decoded, pending, skip_next, previous, elapsed = [], None, False, None, 0.0
     for index, word in enumerate(words):
