@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix that is now
-in the circuit or bench.
+in the circuit or bench. The figures come from the block's own bench (startup for the bias, loop and
+ramp for the OTA and integrator, hysteresis for the Schmitt trigger and driver, wake for the last
+entry) at the corner named, run on the version of the block that failed, on 2026-12-20.
 
 Bias
 ----

@@ -4,7 +4,8 @@ Design review
 The plan of nerasdm was reviewed before any circuit was drawn, by working concrete cases through it at
 the worst corner and recomputing its budgets. Each finding below was checked against the kit's models or
 the loop equations and the plan was changed. The last column names the test or run that shows the fix.
-A second review of the plan added the two cases at the end of the table.
+A second review of the plan added the two cases at the end of the table. Figures in the failing
+cases are the reviews' own calculations, and the covering runs are named in the last column.
 
 .. list-table::
    :header-rows: 1
