@@ -161,10 +161,7 @@ def decode_file(path, b, words=False):
     try:
         records = read(path)
     except DecodeError as error:
-        try:
-            error.decoded = decode(error.records, b)
-        except DecodeError as earlier:
-            raise earlier from None
+        error.decoded = decode(error.records, b)
         raise
     return decode(records, b)
 

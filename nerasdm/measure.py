@@ -10,8 +10,7 @@ from .decode import DecodeError, Edge, decode_edges
 
 # Run lengths and windows, shared with the decks
 CONVERT_INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
-CONVERT_SETTLE = 40e-6
-OFFSET_SETTLE = 40e-6
+SETTLE = 40e-6
 LINEARITY_PAIRS = 4
 LINEARITY_STEPS = 9
 WAKE_TOLERANCE = 0.02
@@ -95,13 +94,19 @@ def line_fit(points):
 
 # Benches
 
+def settled(folder, name, vdd, b):
+    """The pulse pairs of a waveform file that begin after the wake-up window, two at least."""
+    trace = read_trace(folder / f"{name}.txt")
+    samples = pairs_between(output_edges(trace, vdd), SETTLE, trace["time"][-1], b)
+    if len(samples) < 2:
+        raise MeasureError(f"{name}: {len(samples)} settled pulse pairs after {SETTLE * 1e6:g} us, 2 needed")
+    return samples
+
+
 def convert(folder, vdd, b):
     """Period at zero input and decoded error at each input, from settled pairs."""
     for name, share in CONVERT_INPUTS.items():
-        trace = read_trace(folder / f"convert_{name}.txt")
-        samples = pairs_between(output_edges(trace, vdd), CONVERT_SETTLE, trace["time"][-1], b)
-        if len(samples) < 2:
-            raise MeasureError(f"convert_{name}: {len(samples)} settled pulse pairs after {CONVERT_SETTLE * 1e6:g} us, 2 needed")
+        samples = settled(folder, f"convert_{name}", vdd, b)
         decoded = sum(sample.x for sample in samples) / len(samples)
         error = 100 * (decoded - share * b) / b
         print(f"pairs_{name} = {len(samples)}")
@@ -174,10 +179,7 @@ def linearity(folder, vdd, b):
 
 def offset(folder, vdd, b):
     """Duty cycle at zero input less 50%, in percent of the full-scale duty span of 0.5."""
-    trace = read_trace(folder / "offset.txt")
-    samples = pairs_between(output_edges(trace, vdd), OFFSET_SETTLE, trace["time"][-1], b)
-    if len(samples) < 2:
-        raise MeasureError(f"offset: {len(samples)} settled pulse pairs, 2 needed")
+    samples = settled(folder, "offset", vdd, b)
     print(f"duty_offset_pct_fs = {100 * (duty(samples) - 0.5) / 0.5:.5f}")
 
 
