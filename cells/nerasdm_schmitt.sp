@@ -2,12 +2,31 @@
 .subckt nerasdm_schmitt VDD VSS Y Z VCM C IB EN
 
 * hysteresis divider from equal 250 kOhm units
-XRa1 Y ra VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XRa2 ra S VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XRb1 Z rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XRb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XRb3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-XRb4 rb3 S VSS sky130_fd_pr__res_high_po w=0.35 l=250
+* Each unit is four 61.775 um segments, drawn interleaved Ra with Rb.
+XRa1 Y ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa2 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa3 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa4 ra3 ra4 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa5 ra4 ra5 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa6 ra5 ra6 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa7 ra6 ra7 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRa8 ra7 S VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb1 Z rb1 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb2 rb1 rb2 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb3 rb2 rb3 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb4 rb3 rb4 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb5 rb4 rb5 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb6 rb5 rb6 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb7 rb6 rb7 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb8 rb7 rb8 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb9 rb8 rb9 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb10 rb9 rb10 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb11 rb10 rb11 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb12 rb11 rb12 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb13 rb12 rb13 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb14 rb13 rb14 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb15 rb14 rb15 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
+XRb16 rb15 S VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
 
 * bias mirror
 XMdiode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
@@ -50,10 +69,6 @@ XMoffb IB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 
 * wire loads
 Cws S VSS 20f
-Cwa ra VSS 5f
-Cwb1 rb1 VSS 5f
-Cwb2 rb2 VSS 5f
-Cwb3 rb3 VSS 5f
 Cwt tail VSS 5f
 Cwl left VSS 5f
 Cwr right VSS 5f
