@@ -1,4 +1,5 @@
 * Active-RC integrator
+.include nerasdm_ota.sp
 
 .subckt nerasdm_integrator_network VDD VSS VIN Z VCM X Y EN
 
@@ -70,7 +71,8 @@ CwY Y VSS 20f
 
 .ends nerasdm_integrator_network
 
-.subckt nerasdm_integrator VDD VSS VIN Z VCM Y IB EN
-XOTA VDD VSS VCM X Y IB EN nerasdm_ota
+* YOTA is the OTA output. The core joins it to Y, so that the loop bench can open the loop there.
+.subckt nerasdm_integrator VDD VSS VIN Z VCM Y YOTA IB EN
+XOTA VDD VSS VCM X YOTA IB EN nerasdm_ota
 XNET VDD VSS VIN Z VCM X Y EN nerasdm_integrator_network
 .ends nerasdm_integrator
