@@ -5,7 +5,7 @@ CORNER ?= tt
 BENCHES := convert wake linearity active powerdown offset loop startup ramp hysteresis
 PYTHON ?= python3
 
-.PHONY: all run test setup pytest signoff pending clean $(BENCHES)
+.PHONY: all run test setup layout pytest signoff pending clean $(BENCHES)
 
 all: run
 
@@ -17,13 +17,28 @@ setup:
 run: setup
 	signoff sim $(CONFIG) convert --corner tt
 
+# Core layout from its script, in build/layout
+LAYOUT := build/layout/nerasdm_core.gds build/layout/nerasdm_integrator.gds
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/nerasdm_core.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
+	@grep -E '^(drawing|nerasdm|wrote|error)' build/layout/magic.log
+	@grep -q '^wrote' build/layout/magic.log
+	cd build/layout && echo 'load nerasdm_integrator; gds write nerasdm_integrator.gds; quit -noprompt' | $(MAGIC) >> magic.log 2>&1
+	test -s build/layout/nerasdm_core.gds && test -s build/layout/nerasdm_integrator.gds
+
 # Python tests, then every sign-off configuration
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -35,7 +50,7 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 # One bench at one corner, e.g. make wake CORNER=slow_cold
-$(BENCHES): setup
+$(BENCHES): setup layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

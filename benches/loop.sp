@@ -1,19 +1,21 @@
 * Integrator OTA loop phase margin
 
 .include ../cells/nerasdm_integrator.sp
+.include ../cells/nerasdm_schmitt.sp
+.include ../cells/nerasdm_bias.sp
 
 .param vac=1 iac=0
 
 .subckt loop_copy vdd vcms ota y
-RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ vcms z 1k
 XBIAS vdd 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
-XOTA vdd 0 vcm x ota ib vdd nerasdm_ota
-XNET vdd 0 vin z vcm x y vdd nerasdm_integrator_network
+XINT vdd 0 vin z vcm y ota ib vdd nerasdm_integrator
 
-* give .op a DC path across C
-RDC x y 10meg
+* give .op a path from Y back to the virtual ground through Rin
+* The choke is open and the capacitor shorted above a few microhertz, so VIN is an AC ground.
+LDC y vin 1g
+CDC vin vcms 1
 
 * load Y with the comparator
 XSCHMITT vdd 0 y z vcm c ibcmp vdd nerasdm_schmitt
@@ -47,7 +49,7 @@ IP3 0 y3 DC 0 AC {iac}
 FL3 0 y3 VSENSE 1
 
 .control
-save v(ota1) v(y1) v(x1.x) i(vp1) v(ota2) v(y2) v(x2.x) i(vp2) v(ota3) v(y3) v(x3.x) i(vp3) v(vcms) i(vsense)
+save v(ota1) v(y1) i(vp1) v(ota2) v(y2) i(vp2) v(ota3) v(y3) i(vp3) v(vcms) i(vsense)
 
 * check the operating point
 op
@@ -103,20 +105,16 @@ while n < 4
     let margin = 0
   end
   let crossover = fc/1e6
-  let av = db(ac1.v(ota{$&n})/ac1.v(x{$&n}.x))
-  let gain = av[0]
-  echo "copy $&n: pm $&margin deg, ugf $&crossover MHz, dc gain $&gain dB"
+  echo "copy $&n: pm $&margin deg, ugf $&crossover MHz"
   if margin < pmlow
     let pmlow = margin
     let ugflow = crossover
-    let gainlow = gain
   end
   let n = n + 1
 end
 
 echo "pm_deg = $&pmlow"
 echo "ugf_mhz = $&ugflow"
-echo "gain_db = $&gainlow"
 .endc
 
 .end

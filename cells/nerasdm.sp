@@ -1,4 +1,5 @@
 * nerasdm macro
+.include nerasdm_bias.sp
 .include nerasdm_core.sp
 
 .subckt nerasdm VDD VSS VIN VCM VREFP VREFN PD OUT

@@ -67,25 +67,5 @@ XMparkn Z enb VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.
 XMoutp OUT low_request_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMoutn OUT low_request_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 
-* wire loads
-Cwz Z VSS 20f
-Cwcb cb VSS 5f
-Cwenb enb VSS 5f
-Cwhr high_request_b VSS 5f
-Cwlr low_request_b VSS 5f
-Cwhrs hr_stack VSS 5f
-Cwlrs lr_stack VSS 5f
-Cwhos ho_stack VSS 5f
-Cwlos lo_stack VSS 5f
-Cwho high_on VSS 5f
-Cwlo low_on VSS 5f
-Cwhgb high_gate_b VSS 5f
-Cwhg high_gate VSS 5f
-Cwlgb low_gate_b VSS 5f
-Cwlg low_gate VSS 5f
-Cwhd high_delay VSS 5f
-Cwhe high_done VSS 5f
-Cwld low_delay VSS 5f
-Cwle low_done VSS 5f
 
 .ends nerasdm_driver

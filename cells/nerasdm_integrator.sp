@@ -62,12 +62,6 @@ XMIVN disable EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 XMS1 X disable Y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 XMS2 Y disable VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
-* wire loads
-Cw1 input VSS 5f
-Cw2 feedback VSS 5f
-Cw3 X VSS 5f
-Cw4 disable VSS 5f
-CwY Y VSS 20f
 
 .ends nerasdm_integrator_network
 

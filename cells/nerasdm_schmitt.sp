@@ -67,14 +67,5 @@ XMoffr right EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=
 XMoffd decide enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMoffb IB enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
-* wire loads
-Cws S VSS 20f
-Cwt tail VSS 5f
-Cwl left VSS 5f
-Cwr right VSS 5f
-Cwu turn VSS 5f
-Cwd decide VSS 5f
-Cwh rail VSS 5f
-Cwe enb VSS 5f
 
 .ends nerasdm_schmitt

@@ -4,7 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cells [file join $root cells]
 
 # Geometry in um
-set track_pitch 0.5
+set track_pitch 1.0
 set track_width 0.26
 set trunk_pitch 1.0
 set trunk_width 0.4
@@ -208,13 +208,9 @@ proc row_nets {row} {
         }
         res {
             lappend down VSS
-            set entries [lrange $row 1 end]
-            lassign [resistor_orientation $entries] orientation
-            set ends [resistor_ends $entries]
-            dict for {entry nets} $orientation {
-                lassign $nets top_net bottom_net
-                if {$top_net in $ends || [external $top_net $entries]} { lappend up $top_net }
-                if {$bottom_net in $ends || [external $bottom_net $entries]} { lappend down $bottom_net }
+            foreach end [resistor_ends $row] {
+                lassign $end net side
+                if {$side eq "bottom"} { lappend down $net } else { lappend up $net }
             }
         }
         cap { lappend down [lindex $row 2] [lindex $row 3] }
@@ -227,77 +223,53 @@ proc row_nets {row} {
     return [list [lsort -unique $down] [lsort -unique $up]]
 }
 
-# Chain the segments of a resistor row: each gets its top and bottom net, ends at the bottom
-proc resistor_ends {entries} {
-    global devices
-    set count {}
-    foreach entry $entries {
-        if {[string match dummy* $entry]} continue
-        foreach net [lrange [lindex [dict get $devices $entry] 1] 0 1] { dict incr count $net }
+# Resistor rows
+#
+# A row gives its strings as {name from to length} and then its columns, each a string's name or
+# dummy. The segments of a string alternate in direction along its columns. LVS merges a string
+# into one resistor and never compares bodies, so the count and length here must match the
+# schematic by hand; only the extracted netlist shows a difference.
+
+# Nets of each column, {string top bottom}, odd segments with their lower node at the bottom
+proc resistor_segments {row} {
+    lassign $row kind strings
+    set columns [lrange $row 2 end]
+    set total {}
+    foreach column $columns { if {$column ne "dummy"} { dict incr total $column } }
+    set index {}
+    set segments {}
+    foreach column $columns {
+        if {$column eq "dummy"} {
+            lappend segments {dummy VSS VSS}
+            continue
+        }
+        lassign [dict get $strings $column] from to
+        dict incr index $column
+        set number [dict get $index $column]
+        set lower [expr {$number == 1 ? $from : "$column.[expr {$number - 1}]"}]
+        set upper [expr {$number == [dict get $total $column] ? $to : "$column.$number"}]
+        if {$number % 2} {
+            lappend segments [list $column $upper $lower]
+        } else {
+            lappend segments [list $column $lower $upper]
+        }
     }
+    return $segments
+}
+
+# String ends on the pad side that they reach, {net side}
+proc resistor_ends {row} {
+    lassign $row kind strings
     set ends {}
-    dict for {net number} $count { if {$number == 1} { lappend ends $net } }
+    foreach segment [resistor_segments $row] {
+        lassign $segment string top bottom
+        if {$string eq "dummy"} continue
+        lassign [dict get $strings $string] from to
+        foreach net [list $top $bottom] side {top bottom} {
+            if {$net eq $from || $net eq $to} { lappend ends [list $net $side] }
+        }
+    }
     return $ends
-}
-
-# Whether a net of a resistor row reaches anything outside the row
-proc external {net entries} {
-    global devices current_ports
-    if {$net in $current_ports} { return 1 }
-    dict for {name device} $devices {
-        if {$name ni $entries && $net in [lindex $device 1]} { return 1 }
-    }
-    return 0
-}
-
-proc resistor_orientation {entries} {
-    global devices
-    set ends [resistor_ends $entries]
-    set left {}
-    foreach entry $entries { if {![string match dummy* $entry]} { lappend left $entry } }
-    set orientation {}
-    while {[llength $left] > 0} {
-        # find a segment on an end net
-        set entry ""
-        foreach candidate $left {
-            foreach net [lrange [lindex [dict get $devices $candidate] 1] 0 1] {
-                if {$net in $ends && $entry eq ""} { set entry $candidate; set net_in $net }
-            }
-        }
-        if {$entry eq ""} { error "resistor row has a loop" }
-
-        # walk the chain, odd segments with their first net at the bottom
-        set position 1
-        while {$entry ne ""} {
-            lassign [lrange [lindex [dict get $devices $entry] 1] 0 1] a b
-            set net_out [expr {$a eq $net_in ? $b : $a}]
-            if {$position % 2} {
-                dict set orientation $entry [list $net_out $net_in]
-            } else {
-                dict set orientation $entry [list $net_in $net_out]
-            }
-            set index [lsearch -exact $left $entry]
-            set left [lreplace $left $index $index]
-            set entry ""
-            foreach candidate $left {
-                if {$net_out in [lrange [lindex [dict get $devices $candidate] 1] 0 1]} { set entry $candidate }
-            }
-            set net_in $net_out
-            incr position
-        }
-        if {$net_in ni $ends} { error "resistor chain broken at $net_in" }
-    }
-
-    # jumper tracks by resistor, so that chains joined at a shared node never overlap
-    set groups {}
-    foreach entry $entries {
-        if {![string match dummy* $entry]} { dict set groups [regsub {\d+$} $entry ""] {} }
-    }
-    set names [dict keys $groups]
-    dict for {entry nets} $orientation {
-        dict lappend orientation $entry [lsearch -exact $names [regsub {\d+$} $entry ""]]
-    }
-    return [list $orientation [llength $names]]
 }
 
 proc safe {name} { return [string map {. _ / _ : _} $name] }
@@ -366,41 +338,42 @@ proc draw_mos_row {row x0 y} {
 }
 
 proc draw_resistor_row {row x0 y} {
-    global devices
-    set entries [lrange $row 1 end]
-    lassign [resistor_orientation $entries] orientation chains
+    lassign $row kind strings
+    set names [dict keys $strings]
+    set dummy_length [lindex [dict get $strings [lindex $names 0]] 2]
     set terminals {}
     set pads {}
     set top $y
     set x $x0
-    foreach entry $entries {
-        if {[regexp {^dummy:(\S+)$} $entry -> length]} {
-            set nets {VSS VSS dummy}
-        } else {
-            set length [dict get [lindex [dict get $devices $entry] 2] l]
-            set nets [dict get $orientation $entry]
-        }
-        set placed [generate [safe $entry] sky130_fd_pr__res_high_po_0p35 $x $y [list l $length nx 1 guard 0]]
+    set column 0
+    foreach segment [resistor_segments $row] {
+        lassign $segment string top_net bottom_net
+        set length [expr {$string eq "dummy" ? $dummy_length : [lindex [dict get $strings $string] 2]}]
+        set placed [generate resistor_$column sky130_fd_pr__res_high_po_0p35 $x $y [list l $length nx 1 guard 0]]
         lassign [lsort -real -index 1 [dict get $placed viali]] bottom_pad top_pad
-        lassign $nets top_net bottom_net chain
-        if {$chain eq "dummy"} {
+        if {$string eq "dummy"} {
+            # short the dummy and tie it down
             lassign $bottom_pad a b c
             lassign $top_pad - - - e
             paint_box metal1 [expr {$a - 0.03}] $b [expr {$c + 0.03}] $e
             lappend terminals [list VSS [expr {($a + $c) / 2}] $b metal1 down 0.25]
         } else {
-            dict lappend pads $top_net [list $top_pad $chain top]
-            dict lappend pads $bottom_net [list $bottom_pad $chain bottom]
+            set track [lsearch -exact $names $string]
+            dict lappend pads $top_net [list $top_pad $track top]
+            dict lappend pads $bottom_net [list $bottom_pad $track bottom]
         }
         lassign [bounds [dict get $placed metal1]] a b c e
         set top [expr {max($top, $e)}]
         set x [expr {$x + 1.0}]
+        incr column
     }
 
-    # jumpers on metal2 within the pads, a track for each chain, ends down to the channel
-    dict for {net list} $pads {
-        if {[llength $list] == 2 && [external $net $entries]} {
-            lassign [lindex $list 0] rect chain side
+    # ends down or up to the channels, inner nodes jumped on metal2 within the pads
+    foreach end [resistor_ends $row] {
+        lassign $end net side
+        foreach pad [dict get $pads $net] {
+            lassign $pad rect track pad_side
+            if {$pad_side ne $side} continue
             lassign $rect a b c e
             if {$side eq "bottom"} {
                 lappend terminals [list $net [expr {($a + $c) / 2}] $b metal1 down 0.25]
@@ -408,29 +381,20 @@ proc draw_resistor_row {row x0 y} {
                 lappend terminals [list $net [expr {($a + $c) / 2}] $e metal1 up 0.25]
             }
         }
-        if {[llength $list] == 2} {
-            lassign $list first second
-            lassign $first pad_a chain side
-            lassign $second pad_b - other_side
-            if {$side ne $other_side} { error "resistor net $net joins a top and a bottom pad" }
-            lassign $pad_a a b c e
-            set y_track [expr {($b + $e) / 2 + ($chain - ($chains - 1) / 2.0) * 0.5}]
-            set x_a [expr {($a + $c) / 2}]
-            set x_b [expr {([lindex $pad_b 0] + [lindex $pad_b 2]) / 2}]
-            paint_box metal2 $x_a [expr {$y_track - 0.13}] $x_b [expr {$y_track + 0.13}]
-            via_at via1 $x_a $y_track 0.32
-            via_at via1 $x_b $y_track 0.32
-        } else {
-            foreach pad $list {
-                lassign $pad rect chain side
-                lassign $rect a b c e
-                if {$side eq "bottom"} {
-                    lappend terminals [list $net [expr {($a + $c) / 2}] $b metal1 down 0.25]
-                } else {
-                    lappend terminals [list $net [expr {($a + $c) / 2}] $e metal1 up 0.25]
-                }
-            }
-        }
+    }
+    dict for {net list} $pads {
+        if {[llength $list] != 2 || [string first . $net] < 0 || [lindex [split $net .] 0] ni $names} continue
+        lassign $list first second
+        lassign $first pad_a track side
+        lassign $second pad_b - other_side
+        if {$side ne $other_side} { error "resistor node $net joins a top and a bottom pad" }
+        lassign $pad_a a b c e
+        set y_track [expr {($b + $e) / 2 + ($track - ([llength $names] - 1) / 2.0) * 0.5}]
+        set x_a [expr {($a + $c) / 2}]
+        set x_b [expr {([lindex $pad_b 0] + [lindex $pad_b 2]) / 2}]
+        paint_box metal2 $x_a [expr {$y_track - 0.13}] $x_b [expr {$y_track + 0.13}]
+        via_at via1 $x_a $y_track 0.32
+        via_at via1 $x_b $y_track 0.32
     }
     return [list $terminals $top [expr {$x - 1.0}]]
 }
@@ -527,8 +491,7 @@ proc connect {terminal y_track} {
 }
 
 proc draw_block {cell rows ports} {
-    global track_pitch trunk_pitch channel_margin pins current_ports
-    set current_ports $ports
+    global track_pitch trunk_pitch channel_margin pins
     load $cell
     puts "drawing $cell: [llength $rows] rows"
 
@@ -620,20 +583,18 @@ proc draw_block {cell rows ports} {
     save $cell
 }
 
-# Read the blocks
+# Read the blocks, each flattened with its own ports
 set subckts {}
 foreach name {nerasdm_core nerasdm_integrator nerasdm_ota nerasdm_schmitt nerasdm_driver} {
     read_spice [file join $cells $name.sp]
 }
 set devices {}
-set integrator_ports [dict get $subckts nerasdm_integrator ports]
-set core_ports [dict get $subckts nerasdm_core ports]
-foreach {cell ports} [list nerasdm_integrator $integrator_ports nerasdm_core $core_ports] {
+foreach {cell prefix} {nerasdm_integrator "" nerasdm_schmitt schmitt. nerasdm_driver driver.} {
     set netmap {}
-    foreach port $ports { dict set netmap $port $port }
-    foreach device [flatten $cell "" $netmap] {
+    foreach port [dict get $subckts $cell ports] { dict set netmap $port $port }
+    foreach device [flatten $cell $prefix $netmap] {
         lassign $device name model nets params
-        if {![string match integrator.* $name]} { dict set devices $name [list $model $nets [dict merge {m 1} $params]] }
+        dict set devices $name [list $model $nets [dict merge {m 1} $params]]
     }
 }
 puts "read [dict size $devices] devices"
@@ -645,36 +606,51 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 set integrator_rows [list \
     {n ota.MB ota.MTx3 ota.MSx6 net.MIN net.MF net.MIVN net.MS1 net.MS2} \
-    [list n dummy:$nfet:8:3 ota.M1/2 ota.M2/2 ota.M2/2 ota.M1/2 dummy:$nfet:8:3] \
-    [list p dummy:$pfet_lvt:7:3 ota.M3/2 ota.M4/2 ota.M4/2 ota.M3/2 dummy:$pfet_lvt:7:3 ota.M5x4 ota.MP net.MIVP] \
-    [list res dummy:63.22 net.RIN1 net.RF1 net.RIN2 net.RF2 net.RIN3 net.RF3 net.RIN4 net.RF4 \
-        net.RIN5 net.RF5 net.RIN6 net.RF6 net.RIN7 net.RF7 net.RIN8 net.RF8 \
-        net.RIN9 net.RF9 net.RIN10 net.RF10 net.RIN11 net.RF11 net.RIN12 net.RF12 \
-        net.RIN13 net.RF13 net.RIN14 net.RF14 net.RIN15 net.RF15 net.RIN16 net.RF16 dummy:63.22 ota.RZ] \
+    [list n dummy:$nfet:8:3 ota.M1A ota.M2A ota.M2B ota.M1B dummy:$nfet:8:3] \
+    [list p dummy:$pfet_lvt:7:3 ota.M3A ota.M4A ota.M4B ota.M3B dummy:$pfet_lvt:7:3 ota.M5x4 ota.MP net.MIVP] \
+    [list res {rin {VIN net.input 63.22} rf {Z net.feedback 63.22} rz {ota.first ota.zero 66}} \
+        dummy {*}[lrepeat 16 rin rf] dummy rz] \
     {cap ota.CC ota.zero YOTA {w 25 l 25}} \
     {cap net.C X Y {w 24 l 24 nx 4 ny 2 bconnect 1 tconnect 1}}]
 
-# Schmitt trigger, its divider and the driver
-set core_rows [list \
-    {n driver.Mcbn driver.Menn driver.Mhrn1 driver.Mhrn2 driver.Mlrn1 driver.Mlrn2
-        driver.Mhon1 driver.Mhon2 driver.Mlon1 driver.Mlon2 driver.Mhbn driver.Mhgn driver.Mlbn driver.Mlgn
-        driver.Mhd1n driver.Mhd2n driver.Mld1n driver.Mld2n driver.Mhighn driver.Mlown driver.Mparkn driver.Moutn} \
-    {p driver.Mcbp driver.Menp driver.Mhrp1 driver.Mhrp2 driver.Mlrp1 driver.Mlrp2
-        driver.Mhop1 driver.Mhop2 driver.Mlop1 driver.Mlop2 driver.Mhbp driver.Mhgp driver.Mlbp driver.Mlgp
-        driver.Mhd1p driver.Mhd2p driver.Mld1p driver.Mld2p driver.Mhighp driver.Mlowp driver.Mparkp driver.Moutp} \
+# Schmitt trigger: pair and mirrors, loads, then the divider with Ra between pairs of Rb
+set schmitt_rows [list \
     {n schmitt.Mdiode schmitt.Mtailx2 schmitt.Minp schmitt.Minn schmitt.Msinkd schmitt.Msink
         schmitt.Moutn schmitt.Menn schmitt.Moffd schmitt.Moffb} \
     {p schmitt.Mdiodel schmitt.Mdioder schmitt.Mcrossl schmitt.Mcrossr schmitt.Mpull schmitt.Mturn
         schmitt.Mheader schmitt.Moutp schmitt.Menp schmitt.Moffl schmitt.Moffr} \
-    [list res dummy:61.775 {*}[lmap i {1 2 3 4 5 6 7 8} {list schmitt.Rb[expr {2 * $i - 1}] schmitt.Ra$i schmitt.Rb[expr {2 * $i}]}] dummy:61.775] \
-    {pins nerasdm_integrator {VDD VDD VSS VSS VIN VIN Z Z VCM VCM Y Y YOTA Y IB IBOTA EN EN}}]
-set core_rows [lreplace $core_rows 4 4 [concat {*}[lindex $core_rows 4]]]
+    [list res {ra {Y schmitt.S 61.775} rb {Z schmitt.S 61.775}} dummy {*}[lrepeat 8 rb ra rb] dummy]]
+
+# Driver: NMOS row, PMOS row
+set driver_rows {
+    {n driver.Mcbn driver.Menn driver.Mhrn1 driver.Mhrn2 driver.Mlrn1 driver.Mlrn2
+        driver.Mhon1 driver.Mhon2 driver.Mlon1 driver.Mlon2 driver.Mhbn driver.Mhgn driver.Mlbn driver.Mlgn
+        driver.Mhd1n driver.Mhd2n driver.Mld1n driver.Mld2n driver.Mhighn driver.Mlown driver.Mparkn driver.Moutn}
+    {p driver.Mcbp driver.Menp driver.Mhrp1 driver.Mhrp2 driver.Mlrp1 driver.Mlrp2
+        driver.Mhop1 driver.Mhop2 driver.Mlop1 driver.Mlop2 driver.Mhbp driver.Mhgp driver.Mlbp driver.Mlgp
+        driver.Mhd1p driver.Mhd2p driver.Mld1p driver.Mld2p driver.Mhighp driver.Mlowp driver.Mparkp driver.Moutp}
+}
+
+# Core: the three blocks stacked, driver at the bottom
+set core_rows {
+    {pins nerasdm_driver {VDD VDD VSS VSS C C EN EN VREFP VREFP VREFN VREFN VCM VCM Z Z OUT OUT}}
+    {pins nerasdm_schmitt {VDD VDD VSS VSS Y Y Z Z VCM VCM C C IB IBCMP EN EN}}
+    {pins nerasdm_integrator {VDD VDD VSS VSS VIN VIN Z Z VCM VCM Y Y YOTA Y IB IBOTA EN EN}}
+}
 
 # Draw and write
-draw_block nerasdm_integrator $integrator_rows $integrator_ports
-draw_block nerasdm_core $core_rows $core_ports
-gds write nerasdm_core.gds
-load nerasdm_integrator
-gds write nerasdm_integrator.gds
-puts "wrote nerasdm_core.gds and nerasdm_integrator.gds"
+# Magic drops the resistor implant from cells that it writes a second time in one session,
+# so only the core is written here; make writes the integrator from its saved view.
+if {[catch {
+    foreach {cell rows} [list nerasdm_integrator $integrator_rows nerasdm_schmitt $schmitt_rows \
+            nerasdm_driver $driver_rows] {
+        draw_block $cell $rows [dict get $subckts $cell ports]
+    }
+    draw_block nerasdm_core $core_rows [dict get $subckts nerasdm_core ports]
+    gds write nerasdm_core.gds
+} message]} {
+    puts "error: $message\n$::errorInfo"
+    exit 1
+}
+puts "wrote nerasdm_core.gds"
 quit -noprompt
