@@ -1,0 +1,29 @@
+# Core layout picture
+#
+# Run with the Python that has the klayout module ($PYTHON_EXE), after make layout:
+#   $PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+# Show every level with the kit's colours
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+
+# Keep the picture small; it is committed
+box = view.active_cellview().cell.dbbox()
+height = 900
+width = int(height * box.width() / box.height()) + 40
+view.save_image(png, width, height)
+print(f"wrote {png}: {width} x {height} px, core {box.width():.1f} x {box.height():.1f} um")
