@@ -216,8 +216,9 @@ proc row_nets {row} {
         cap { lappend down [lindex $row 2] [lindex $row 3] }
         pins {
             global pins
-            lassign $row kind cell netmap
-            foreach {net x y} [dict get $pins $cell] { lappend down [dict get $netmap $net] }
+            foreach {cell netmap} [lrange $row 1 end] {
+                foreach {net x y} [dict get $pins $cell] { lappend down [dict get $netmap $net] }
+            }
         }
     }
     return [list [lsort -unique $down] [lsort -unique $up]]
@@ -449,21 +450,26 @@ proc draw_cap_row {row x0 y} {
         [list $bottom_net $x_bottom $y_terminal metal4 down 0.8]] [expr {$top + 1.3}] [expr {$x_strap + 0.4}]]
 }
 
-# A drawn block placed whole, its pins down to the channel
+# Drawn blocks side by side, their pins down to the channel
 proc draw_pins_row {row x0 y} {
     global pins
-    lassign $row kind cell netmap
-    box [um $x0] [um [expr {$y + 1.0}]] [um $x0] [um [expr {$y + 1.0}]]
-    getcell $cell
-    lassign [box values] a b c e
-    lassign [dict get $pins $cell.bounds] left bottom
-    set dx [expr {$a / 200.0 - $left}]
-    set dy [expr {$b / 200.0 - $bottom}]
     set terminals {}
-    foreach {net x y_pin} [dict get $pins $cell] {
-        lappend terminals [list [dict get $netmap $net] [expr {$x + $dx}] [expr {$y_pin + $dy}] metal3 down 0.4]
+    set top $y
+    set x $x0
+    foreach {cell netmap} [lrange $row 1 end] {
+        box [um $x] [um [expr {$y + 1.0}]] [um $x] [um [expr {$y + 1.0}]]
+        getcell $cell
+        lassign [box values] a b c e
+        lassign [dict get $pins $cell.bounds] left bottom
+        set dx [expr {$a / 200.0 - $left}]
+        set dy [expr {$b / 200.0 - $bottom}]
+        foreach {net x_pin y_pin} [dict get $pins $cell] {
+            lappend terminals [list [dict get $netmap $net] [expr {$x_pin + $dx}] [expr {$y_pin + $dy}] metal3 down 0.4]
+        }
+        set top [expr {max($top, $e / 200.0)}]
+        set x [expr {$c / 200.0 + 4.0}]
     }
-    return [list $terminals [expr {$e / 200.0}] [expr {$c / 200.0}]]
+    return [list $terminals $top [expr {$x - 4.0}]]
 }
 
 # Stub and via from a terminal to its track
@@ -631,10 +637,10 @@ set driver_rows {
         driver.Mhd1p driver.Mhd2p driver.Mld1p driver.Mld2p driver.Mhighp driver.Mlowp driver.Mparkp driver.Moutp}
 }
 
-# Core: the three blocks stacked, driver at the bottom
+# Core: Schmitt trigger and driver side by side under the integrator
 set core_rows {
-    {pins nerasdm_driver {VDD VDD VSS VSS C C EN EN VREFP VREFP VREFN VREFN VCM VCM Z Z OUT OUT}}
-    {pins nerasdm_schmitt {VDD VDD VSS VSS Y Y Z Z VCM VCM C C IB IBCMP EN EN}}
+    {pins nerasdm_schmitt {VDD VDD VSS VSS Y Y Z Z VCM VCM C C IB IBCMP EN EN}
+        nerasdm_driver {VDD VDD VSS VSS C C EN EN VREFP VREFP VREFN VREFN VCM VCM Z Z OUT OUT}}
     {pins nerasdm_integrator {VDD VDD VSS VSS VIN VIN Z Z VCM VCM Y Y YOTA Y IB IBOTA EN EN}}
 }
 
