@@ -4,7 +4,7 @@
 
 vin vin_source 0 {vcm}
 rin vin_source vin 1k
-vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 .control
 save v(out) v(vdd) i(vdd)

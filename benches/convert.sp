@@ -8,22 +8,25 @@ vin vin_source 0 {vcm + xrel*b}
 rin vin_source vin 1k
 
 * power-down released at 1 us
-vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
+* Each run covers the release at 1 us, the 50 us wake-up limit and four periods of
+* T = 27.4 us/(1 - (x/b)^2), the longest that the corners give. The first pair after the limit can
+* begin up to one period late, so three whole settled pairs still fit.
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out)
+save v(pd) v(out)
 alterparam xrel=-0.5
 reset
-tran 50n 150u
-wrdata convert_minus.txt v(out)
+tran 50n 200u
+wrdata convert_minus.txt v(pd) v(out)
 alterparam xrel=0
 reset
-tran 50n 150u
-wrdata convert_zero.txt v(out)
+tran 50n 162u
+wrdata convert_zero.txt v(pd) v(out)
 alterparam xrel=0.5
 reset
-tran 50n 150u
-wrdata convert_plus.txt v(out)
+tran 50n 200u
+wrdata convert_plus.txt v(pd) v(out)
 .endc

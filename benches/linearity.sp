@@ -40,7 +40,7 @@ vin vin_source 0 pwl(0 {vcm - 0.5*b}
 + {end7 - 50n} {vcm + 0.375*b}
 + {end7 + 50n} {vcm + 0.5*b})
 rin vin_source vin 1k
-vpd pd 0 pwl(0 {vdd} 1u {vdd} 1.01u 0)
+vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 
 .control
 set wr_singlescale

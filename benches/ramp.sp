@@ -10,18 +10,32 @@ RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ refp z 1k
 
-* release EN at 1 us
-VEN en 0 PWL(0 0 1u 0 1.002u {vdd})
+* release PD at 0.5 us through a kit buffer, so RDY enables the integrator as in the macro
+VLOGIC vlogic 0 {vdd}
+VPD pd_drive 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
+XPD pd_drive 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
-* bias running from the start, on its own supply
+* bias on its own supply
 VBIAS vdd_bias 0 {vdd}
-XBIAS vdd_bias 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
-XDUT vdd 0 vin z vcm y ib en nerasdm_integrator
+XBIAS vdd_bias 0 pd rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
+
+* integrator under test
+XDUT vdd 0 vin z vcm y ib rdy nerasdm_integrator
+
+* Schmitt trigger on Y, its Ra/Rb divider the real load, on its own supply
+VCMP vdd_cmp 0 {vdd}
+XCMP vdd_cmp 0 y z vcm c ibcmp rdy nerasdm_schmitt
 
 .control
-save v(y) v(vcms) v(refp) v(xdut.x) i(vdd)
-echo "transient, EN released at 1 us"
-tran 5n 10u
+save v(y) v(vcms) v(refp) v(rdy) v(xdut.x) i(vdd)
+echo "transient, PD released at 0.5 us"
+tran 5n 14u
+
+* find the release by RDY
+let half = v(vcms)[0]
+meas tran t_rdy when v(rdy)=$&half rise=1
+let t_window = t_rdy + 1u
+let t_end = t_rdy + 9u
 
 * time the ramp from -50 to -250 mV
 let upper = v(vcms)[0] - 0.05
@@ -31,14 +45,16 @@ meas tran t_lower when v(y)=$&lower fall=1
 let slope = -0.2/((t_lower - t_upper)*1e6)
 let kappa = -(v(refp)[0] - v(vcms)[0])/slope
 
-* find the lowest virtual ground after release
-meas tran x_low min v(xdut.x) from=1u to=2u
+* find the lowest virtual ground in the first microsecond after release
+meas tran x_low min v(xdut.x) from=$&t_rdy to=$&t_window
 let lowest = 1000*(x_low - v(vcms)[0])
 
-* average the supply current
-meas tran i_vdd avg i(vdd) from=2u to=10u
+* average the supply current over 8 us of the ramp
+meas tran i_vdd avg i(vdd) from=$&t_window to=$&t_end
 let current = -i_vdd*1e6
+let rdy_us = (t_rdy - 0.5e-6)*1e6
 
+echo "t_rdy_us = $&rdy_us"
 echo "ramp_v_per_us = $&slope"
 echo "kappa_us = $&kappa"
 echo "i_int_ua = $&current"

@@ -10,6 +10,9 @@ rrefp vrefp_source vrefp 1k
 vrefn vrefn_source 0 {vcm - b}
 rrefn vrefn_source vrefn 1k
 
+* PD from a kit buffer on the logic supply, as a controller drives it
+xpd pd_drive 0 0 vload vload pd sky130_fd_sc_hd__buf_1
+
 * converter and its load
 xdut vdd 0 vin vcm vrefp vrefn pd out nerasdm
-xload out out_load 0 0 vload vload sky130_fd_sc_hd__inv_1
+xload out 0 0 vload vload out_load sky130_fd_sc_hd__inv_1

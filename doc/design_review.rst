@@ -4,8 +4,9 @@ Design review
 The plan of nerasdm was reviewed before any circuit was drawn, by working concrete cases through it at
 the worst corner and recomputing its budgets. Each finding below was checked against the kit's models or
 the loop equations and the plan was changed. The last column names the test or run that shows the fix.
-A second review of the plan added the two cases at the end of the table. Figures in the failing
-cases are the reviews' own calculations, and the covering runs are named in the last column.
+A second review of the plan added cases 14 and 15. A later review of the first cut ran and read the
+decoder, the measurements and the benches, and added the cases from 16 on. Figures in the failing
+cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -28,7 +29,8 @@ cases are the reviews' own calculations, and the covering runs are named in the 
        full scale. The wake run of 80 us is short there too.
      - serious
      - Each linearity step lasts six periods of its own input at the slowest corner (1.62 ms in
-       all), and settled pairs are chosen by edge time. Wake runs 120 us per release.
+       all), and settled pairs are chosen by edge time. Each wake run lasts 125 us with the release at
+       2 us, 123 us after it.
      - duty_linearity, wake_up at slow_cold
    * - 3
      - A start-up that sees a stopped bias during all of PD keeps injecting about 0.3 uA into the
@@ -118,3 +120,81 @@ cases are the reviews' own calculations, and the covering runs are named in the 
      - The loop bench loads Y with 0, +1.5 and -1.5 uA, scaled with R, and the row takes the lowest
        margin. At tt the margin is 99 degrees unloaded and 82 degrees with 1.5 uA pushed into Y.
      - integrator_phase_margin (loop bench at tt, 2026-12-20)
+   * - 16
+     - The decoder prints no sample and exits with status 0 for an empty edge file, a file with less
+       than one whole pulse pair and a word file with a single word, so a cut-off capture passes as
+       a clean one. A missing or unreadable file ends in a traceback, and an edge at an infinite time
+       or a b of 0, NaN or below 0 is accepted. The bench measurement ends in a traceback on a
+       waveform that is not text or has no time column.
+     - moderate
+     - Each case is refused with a one-line error and exit status 1, through DecodeError or
+       MeasureError. A file that gives no pulse pair is refused, the edge time and b must be finite
+       and b positive, and a waveform must be UTF-8 text whose first column is time.
+     - decoder tests (test_file_without_a_pair_is_refused, test_command_fails_in_one_line,
+       test_infinite_time_is_refused, test_reference_must_be_positive_and_finite); measurement tests
+       (test_binary_waveform_fails, test_waveform_without_a_time_column_fails)
+   * - 17
+     - The first settled wake-up pulse was tested with an outlier before a good pulse only, so a
+       forward scan that takes the first good pulse passed, and the path for a width still moving at
+       the end never ran. The settle window of convert and offset was untested (a window of 0
+       passed), and so was the time of a decoded word sample.
+     - moderate
+     - Tests for a good pulse before an outlier, for a moving width, for pairs on both sides of the
+       window edge, for a window counted from the PD release and for the time of edge and word
+       samples, each tight enough to catch a factor of 2, a swapped edge or a wrong sign.
+     - test_wake_takes_the_pulse_after_a_late_outlier, test_wake_still_moving_at_the_end_fails,
+       test_convert_window_starts_exactly_at_the_limit, test_word_sample_times_count_every_word_read
+       and the other new measurement tests
+   * - 18
+     - convert and offset took pairs after a fixed 40 us, while wake_up allows 50 us, so a slower
+       wake would average unsettled pairs into two rows. At ff, 1.98 V and 85 C with high resistors
+       and capacitors the period at zero input is 27.4 us, and convert held only two settled pairs
+       at -0.5b.
+     - serious
+     - Pairs must begin at least 50 us after the PD release, which the measurement finds in v(pd) of
+       the waveform, and three are needed. convert runs 200 us at plus and minus 0.5b and 162 us at
+       zero input, and offset 162 us, which holds three pairs at 27.4 us/(1 - (x/b)^2).
+     - conversion_error, period_typical, duty_offset; convert bench at tt, slow_cold and fast_hot,
+       2026-12-20 (three pairs at plus and minus 0.5b at slow_cold)
+   * - 19
+     - PD and EN came from ideal sources with no source impedance. The ramp bench left Y without the
+       Ra/Rb divider, the startup bench loaded the bias outputs with 1 um devices where the mirror
+       inputs are 4 um long, and the hysteresis bench used a 1000 um Rf where the integrator's is
+       1026 um.
+     - moderate
+     - PD comes from sky130_fd_sc_hd__buf_1 on the logic supply, driven with 1 ns edges, and RDY of
+       the bias block is the enable in the ramp and hysteresis benches. The benches instantiate the
+       real next blocks: nerasdm_schmitt on Y in ramp, an OTA and a Schmitt trigger on each pair of
+       bias outputs in startup, and nerasdm_integrator_network on Z and Y with its virtual ground at
+       VCM in hysteresis.
+     - ramp, hysteresis and startup benches at tt, slow_cold and fast_hot, 2026-12-20; every
+       whole-converter bench
+   * - 20
+     - The powerdown bench held PD from time zero and never saw the state that a running loop
+       leaves. After a burst at tt the five pin currents average 688 nA in the first 4 us after PD
+       rises, 109 nA from 4 to 10 us and 22 nA from 20 to 40 us. No bench pulsed PD while the loop
+       ran or dipped the supply with PD low.
+     - moderate
+     - powerdown enters PD at 40 us from a loop running at full-scale input and averages the pin
+       currents from 20 to 40 us after PD rose. wake adds a 1 us PD pulse at 35 us while running at
+       -0.5b, and startup a dip to 0.5 V for 20 us with PD low. Each bench takes the worst of its
+       cases and prints each case's own figure.
+     - powerdown_current, wake_up and bias_startup; powerdown, wake and startup benches at tt,
+       slow_cold and fast_hot, 2026-12-20 (21.9, 21.1 and 33.6 nA after entry, the pulse case 12.4,
+       15.8 and 9.7 us, the dip settled 0.61, 0.61 and 0.31 us after the supply returned)
+   * - 21
+     - The design notes placed every mirror device of the bias in the 7 um bin, though the detector
+       and delay copies are 1 and 2 um wide, and gave the wake run as 125 us after release in one
+       place and 120 us in another. Two rows of the block-bench table named no figure.
+     - minor
+     - The notes and the review now say which devices sit in the 7 um bin and that the wake run is
+       125 us long with the release at 2 us, 123 us after it. The table names td_up_ns, td_dn_ns,
+       ron_p_kohm and ron_n_kohm of the hysteresis bench.
+     - none, documents only
+   * - 22
+     - The OUT load inverter of the whole-converter benches and the RDY load inverter of the startup
+       bench were wired with their output on the supply pin and their ground pin open. The well was
+       forward biased, the load supply drew 6.3 mA at tt, and OUT saw no real inverter input.
+     - moderate
+     - Both loads follow the kit's pin order, A VGND VNB VPB VPWR Y.
+     - every whole-converter bench and the startup bench at tt, 2026-12-20

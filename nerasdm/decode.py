@@ -2,6 +2,7 @@
 
 import argparse
 import dataclasses
+import math
 import sys
 
 CLOCK_PERIOD = 50e-9
@@ -46,11 +47,20 @@ def pair_value(high, low, b):
     return b * (high - low) / (high + low)
 
 
+def check_reference(b):
+    """Refuse a reference b that is not a positive finite voltage."""
+    if isinstance(b, bool) or not isinstance(b, (int, float)) or not math.isfinite(b) or b <= 0:
+        raise DecodeError(f"b must be a positive finite voltage, not {b!r}", 0, [])
+
+
 def decode_edges(edges, b):
     """One Sample for each high pulse and the low that follows it, timed at the pair's middle."""
+    check_reference(b)
     decoded, start, fall, last = [], None, None, None
     for index, edge in enumerate(edges):
         where = f"edge {index} at {edge.time:.9g} s"
+        if not math.isfinite(edge.time):
+            raise DecodeError(f"{where}: time is not a finite number", index, decoded)
         if last is not None and not edge.time > last.time:
             raise DecodeError(f"{where}: time does not advance past {last.time:.9g} s", index, decoded)
         if last is not None and edge.rising == last.rising:
@@ -77,6 +87,7 @@ def decode_words(words, b, clock_period=CLOCK_PERIOD):
     across it and any unpaired earlier word is discarded. Sample times count from the first word
     and leave lost words out.
     """
+    check_reference(b)
     decoded, pending, skip_next, previous, elapsed = [], None, False, None, 0.0
     for index, word in enumerate(words):
         where = f"word {index} (level {word.level}, count {word.count})"
@@ -118,17 +129,24 @@ def decode_words(words, b, clock_period=CLOCK_PERIOD):
 def _records(path, fields, make):
     """Records of a text file, one a line; '#' starts a comment. A bad line raises with the records before it."""
     records = []
-    with open(path) as stream:
-        for number, line in enumerate(stream, 1):
-            text = line.split("#", 1)[0].replace(",", " ").split()
-            if not text:
-                continue
-            try:
-                records.append(make(text))
-            except (ValueError, IndexError):
-                error = DecodeError(f"{path}:{number}: '{line.strip()}' is not '{fields}'", len(records), [])
-                error.records = records
-                raise error from None
+    try:
+        with open(path, encoding="utf-8") as stream:
+            for number, line in enumerate(stream, 1):
+                if "\0" in line:
+                    raise UnicodeError
+                text = line.split("#", 1)[0].replace(",", " ").split()
+                if not text:
+                    continue
+                try:
+                    records.append(make(text))
+                except (ValueError, IndexError):
+                    error = DecodeError(f"{path}:{number}: '{line.strip()}' is not '{fields}'", len(records), [])
+                    error.records = records
+                    raise error from None
+    except OSError as error:
+        raise DecodeError(f"{path}: cannot be read ({error.strerror or error})", 0, []) from None
+    except UnicodeError:
+        raise DecodeError(f"{path}: not a text file", 0, []) from None
     return records
 
 
@@ -156,14 +174,32 @@ def read_words(path):
 
 
 def decode_file(path, b, words=False):
-    """Decode a whole file. A refused line or record raises DecodeError holding every sample before it."""
-    read, decode = (read_words, decode_words) if words else (read_edges, decode_edges)
+    """Decode a whole file into one sample a pulse pair, or raise DecodeError.
+
+    A refused line or record raises with every sample decoded before it. A file that gives no
+    sample at all is refused too, so that an empty or cut-off file never passes as a clean one.
+    """
+    check_reference(b)
+    read, decode, unit = (read_words, decode_words, "word") if words else (read_edges, decode_edges, "edge")
+
+    def decode_records(records):
+        try:
+            return decode(records, b)
+        except DecodeError as error:
+            raise DecodeError(f"{path}: {error}", error.index, error.decoded) from None
+
     try:
         records = read(path)
     except DecodeError as error:
-        error.decoded = decode(error.records, b)
+        if hasattr(error, "records"):
+            # a record that the decoder refuses before the bad line is reported in its place
+            error.decoded = decode_records(error.records)
         raise
-    return decode(records, b)
+    decoded = decode_records(records)
+    if not decoded:
+        count = f"{len(records)} {unit}{'' if len(records) == 1 else 's'}"
+        raise DecodeError(f"{path}: no pulse pair in {count}", len(records), [])
+    return decoded
 
 
 def main(argv=None):
@@ -177,7 +213,7 @@ def main(argv=None):
     except DecodeError as error:
         for sample in error.decoded:
             print(f"{sample.time:.9g} {sample.x:.6f}")
-        print(f"refused: {error}", file=sys.stderr)
+        print(f"error: {error}", file=sys.stderr)
         return 1
     for sample in samples:
         print(f"{sample.time:.9g} {sample.x:.6f}")

@@ -10,10 +10,14 @@ from .decode import DecodeError, Edge, decode_edges
 
 # Run lengths and windows, shared with the decks
 CONVERT_INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
-SETTLE = 40e-6
+WAKE_CASES = {"minus": 1, "zero": 1, "plus": 1, "pulse": 2}
 LINEARITY_PAIRS = 4
 LINEARITY_STEPS = 9
 WAKE_TOLERANCE = 0.02
+
+# Settled pairs begin no earlier than the specification's wake-up limit after PD release.
+WAKE_LIMIT = 50e-6
+SETTLED_PAIRS = 3
 
 
 class MeasureError(RuntimeError):
@@ -25,10 +29,20 @@ def read_trace(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform (did the simulation run?)")
-    lines = path.read_text().split("\n")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror or error})") from None
+    except UnicodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    if "\0" in text:
+        raise MeasureError(f"{path}: not a text file")
+    lines = text.split("\n")
     names = lines[0].split()
     if len(names) < 2:
         raise MeasureError(f"{path}: the first line names no vectors")
+    if names[0].lower() != "time":
+        raise MeasureError(f"{path}: the first column is '{names[0]}', not time")
     columns = [[] for _ in names]
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -78,6 +92,17 @@ def output_edges(trace, vdd, column="v(out)"):
     return crossings(trace["time"], trace[column], vdd / 2)
 
 
+def power_down_edges(trace, vdd, name, releases):
+    """PD edges of a run that must hold exactly the given number of releases."""
+    if "v(pd)" not in trace:
+        raise MeasureError(f"{name}: the waveform has no v(pd)")
+    edges = crossings(trace["time"], trace["v(pd)"], vdd / 2)
+    count = sum(not edge.rising for edge in edges)
+    if count != releases:
+        raise MeasureError(f"{name}: {count} PD releases, {releases} expected")
+    return edges
+
+
 def line_fit(points):
     """Least-squares slope and intercept through (x, y) points."""
     count = len(points)
@@ -95,11 +120,13 @@ def line_fit(points):
 # Benches
 
 def settled(folder, name, vdd, b):
-    """The pulse pairs of a waveform file that begin after the wake-up window, two at least."""
+    """The pulse pairs of a waveform file that begin the wake-up limit or later after PD release."""
     trace = read_trace(folder / f"{name}.txt")
-    samples = pairs_between(output_edges(trace, vdd), SETTLE, trace["time"][-1], b)
-    if len(samples) < 2:
-        raise MeasureError(f"{name}: {len(samples)} settled pulse pairs after {SETTLE * 1e6:g} us, 2 needed")
+    release = [edge.time for edge in power_down_edges(trace, vdd, name, 1) if not edge.rising][0]
+    samples = pairs_between(output_edges(trace, vdd), release + WAKE_LIMIT, trace["time"][-1], b)
+    if len(samples) < SETTLED_PAIRS:
+        raise MeasureError(f"{name}: {len(samples)} settled pulse pairs from {WAKE_LIMIT * 1e6:g} us after "
+                           f"PD release, {SETTLED_PAIRS} needed")
     return samples
 
 
@@ -119,15 +146,28 @@ def convert(folder, vdd, b):
 
 
 def wake(folder, vdd, b):
-    """PD release to the rising edge of the first high pulse within tolerance of its settled width."""
-    for name in CONVERT_INPUTS:
+    """PD release to the rising edge of the first high pulse within tolerance of its settled width.
+
+    The pulse case is released, runs, and gets a short PD pulse. It is timed from its last release,
+    and the loop must have made a whole high pulse before PD was pulsed.
+    """
+    worst = None
+    for name, releases in WAKE_CASES.items():
         trace = read_trace(folder / f"wake_{name}.txt")
-        if "v(pd)" not in trace:
-            raise MeasureError(f"wake_{name}: the waveform has no v(pd)")
-        releases = [edge.time for edge in crossings(trace["time"], trace["v(pd)"], vdd / 2) if not edge.rising]
-        if len(releases) != 1:
-            raise MeasureError(f"wake_{name}: {len(releases)} PD releases, 1 expected")
-        edges = [edge for edge in output_edges(trace, vdd) if edge.time > releases[0]]
+        pd_edges = power_down_edges(trace, vdd, f"wake_{name}", releases)
+        release = [edge.time for edge in pd_edges if not edge.rising][-1]
+        edges = output_edges(trace, vdd)
+
+        # check that the loop ran before a PD pulse
+        if releases > 1:
+            start = [edge.time for edge in pd_edges if not edge.rising][0]
+            entry = min(edge.time for edge in pd_edges if edge.rising and edge.time > start)
+            running = [edge for edge in edges if start < edge.time < entry]
+            if not any(rise.rising and not fall.rising for rise, fall in zip(running, running[1:])):
+                raise MeasureError(f"wake_{name}: no whole high pulse before PD was pulsed at "
+                                   f"{1e6 * entry:.2f} us, so the loop was not running")
+
+        edges = [edge for edge in edges if edge.time > release]
         highs = [(rise.time, fall.time - rise.time) for rise, fall in zip(edges, edges[1:]) if rise.rising and not fall.rising]
         if len(highs) < 3:
             raise MeasureError(f"wake_{name}: {len(highs)} high pulses after release, 3 needed")
@@ -139,8 +179,11 @@ def wake(folder, vdd, b):
         first = len(highs) - 2
         while first > 0 and abs(highs[first - 1][1] - settled) <= WAKE_TOLERANCE * settled:
             first -= 1
+        time = highs[first][0] - release
+        worst = time if worst is None else max(worst, time)
         print(f"width_{name}_us = {1e6 * settled:.4f}")
-        print(f"t_wake_us = {1e6 * (highs[first][0] - releases[0]):.4f}")
+        print(f"t_wake_{name}_us = {1e6 * time:.4f}")
+    print(f"t_wake_us = {1e6 * worst:.4f}")
 
 
 def linearity(folder, vdd, b):

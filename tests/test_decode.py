@@ -1,10 +1,11 @@
 # Decoder tests
 
+import math
 from pathlib import Path
 
 import pytest
 
-from nerasdm.decode import DecodeError, Edge, Word, decode_edges, decode_file, decode_words
+from nerasdm.decode import DecodeError, Edge, Word, decode_edges, decode_file, decode_words, main
 
 CASES = Path(__file__).parent / "cases"
 
@@ -49,12 +50,93 @@ def test_time_must_advance():
         decode_edges([Edge(1e-6, True), Edge(2e-6, False), Edge(2e-6, True)], 0.6)
 
 
-def test_missing_file_fails():
-    with pytest.raises(FileNotFoundError):
-        decode_file(CASES / "absent.txt", 0.6)
+def test_infinite_time_is_refused():
+    with pytest.raises(DecodeError, match="edge 5 at inf s: time is not a finite number") as caught:
+        decode_file(CASES / "train_infinite.txt", 0.6)
+    assert [round(sample.x, 6) for sample in caught.value.decoded] == [0.3, 0.3]
+    with pytest.raises(DecodeError, match="edge 0 .* not a finite number"):
+        decode_edges([Edge(math.nan, True), Edge(1e-6, False), Edge(2e-6, True)], 0.6)
+
+
+@pytest.mark.parametrize("b", [0, 0.0, -0.6, math.nan, math.inf])
+def test_reference_must_be_positive_and_finite(b):
+    with pytest.raises(DecodeError, match="b must be a positive finite voltage"):
+        decode_file(CASES / "train_plus.txt", b)
+    with pytest.raises(DecodeError, match="b must be a positive finite voltage"):
+        decode_words([Word(1, 300), Word(0, 100)], b)
+
+
+# files that hold no pulse pair or can't be read
+@pytest.mark.parametrize("name, words, text", [
+    ("train_empty.txt", False, "no pulse pair in 0 edges"),
+    ("train_short.txt", False, "no pulse pair in 2 edges"),
+    ("words_single.txt", True, "no pulse pair in 1 word$"),
+    ("absent.txt", False, "cannot be read"),
+    ("train_binary.txt", False, "not a text file"),
+    (".", False, "cannot be read"),
+])
+def test_file_without_a_pair_is_refused(name, words, text):
+    with pytest.raises(DecodeError, match=text) as caught:
+        decode_file(CASES / name, 0.6, words)
+    assert caught.value.decoded == []
+
+
+def test_zero_byte_file_is_refused(tmp_path):
+    (tmp_path / "empty.txt").write_bytes(b"")
+    with pytest.raises(DecodeError, match="no pulse pair in 0 edges"):
+        decode_file(tmp_path / "empty.txt", 0.6)
+
+
+# command line
+def run(capsys, *argv):
+    status = main([str(argument) for argument in argv])
+    out, err = capsys.readouterr()
+    return status, out.splitlines(), err.splitlines()
+
+
+def test_command_prints_one_sample_a_pair(capsys):
+    status, out, err = run(capsys, CASES / "train_plus.txt")
+    assert (status, err, len(out)) == (0, [], 5)
+    assert [float(line.split()[1]) for line in out] == pytest.approx([0.3] * 5)
+
+
+@pytest.mark.parametrize("argv, text, printed", [
+    ((CASES / "train_empty.txt",), "no pulse pair", 0),
+    ((CASES / "train_short.txt",), "no pulse pair", 0),
+    (("--words", CASES / "words_single.txt"), "no pulse pair", 0),
+    ((CASES / "absent.txt",), "cannot be read", 0),
+    ((CASES / "train_binary.txt",), "not a text file", 0),
+    ((CASES / "train_infinite.txt",), "not a finite number", 2),
+    ((CASES / "train_plus.txt", "-b", "0"), "b must be", 0),
+    ((CASES / "train_plus.txt", "-b", "nan"), "b must be", 0),
+    ((CASES / "train_plus.txt", "-b", "-0.6"), "b must be", 0),
+])
+def test_command_fails_in_one_line(capsys, argv, text, printed):
+    status, out, err = run(capsys, *argv)
+    assert status == 1
+    assert len(err) == 1 and err[0].startswith("error: ") and text in err[0]
+    assert len(out) == printed
+
+
+# sample times
+def test_edge_sample_sits_at_the_middle_of_its_pair():
+    samples = decode_file(CASES / "train_plus.txt", 0.6)
+    period = 20e-6 + 20e-6 / 3
+    assert [sample.time for sample in samples] == pytest.approx([1e-6 + (index + 0.5) * period for index in range(5)])
 
 
 # counted words
+def test_word_sample_times_count_every_word_read():
+    samples = decode_file(CASES / "words_plain.txt", 0.6, words=True)
+    assert [sample.time for sample in samples] == pytest.approx([13.325e-6, 39.975e-6])
+
+    # the dropped partial pair still takes its time, the lost words take none
+    words = [Word(1, 100, partial=True), Word(0, 300), Word(1, 300), Word(0, 100)]
+    assert [sample.time for sample in decode_words(words, 0.6)] == pytest.approx([30e-6])
+    samples = decode_file(CASES / "words_overrun.txt", 0.6, words=True)
+    assert [sample.time for sample in samples] == pytest.approx([10e-6, 70e-6])
+
+
 def test_words_decode_at_50_ns():
     samples = decode_file(CASES / "words_plain.txt", 0.6, words=True)
     assert [sample.high for sample in samples] == pytest.approx([20e-6, 20e-6])

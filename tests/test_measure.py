@@ -1,6 +1,9 @@
 # Bench measurement tests
 
+import bisect
 import re
+import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -8,29 +11,53 @@ from nerasdm import measure
 
 VDD, B = 1.8, 0.6
 KAPPA, DELTA = 10e-6, 0.3
+EDGE = 2e-9
 
 
 def widths(x):
     return 2 * KAPPA * DELTA / (B - x), 2 * KAPPA * DELTA / (B + x)
 
 
-def square(segments, start=1e-6, edge=2e-9):
-    """Times and OUT levels for (x, pairs) segments of an ideal modulator."""
-    times, values, time = [0.0], [0.0], start
-    for x, pairs in segments:
-        high, low = widths(x)
-        for _ in range(pairs):
-            for level, width in ((VDD, high), (0.0, low)):
-                times += [time, time + edge]
-                values += [VDD - level, level]
-                time += width
-    return times + [time + 1e-6], values + [values[-1]]
+def levels(initial, toggles, end):
+    """Breakpoints of a logic level that starts at initial and toggles at the given times."""
+    points, level = [(0.0, initial)], initial
+    for time in toggles:
+        points += [(time, level), (time + EDGE, VDD - level)]
+        level = VDD - level
+    return points + [(end, level)]
+
+
+def pulses(pairs, start):
+    """Toggle times of OUT for (high, low) pairs from start, closed by a last rising edge."""
+    toggles, time = [], start
+    for high, low in pairs:
+        toggles += [time, time + high]
+        time += high + low
+    return toggles + [time]
 
 
 def write(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    """Piecewise-linear columns of (time, value) breakpoints, written on one time grid as wrdata does."""
+    grid = sorted({time for points in columns.values() for time, _ in points})
+    table = {"time": grid}
+    for name, points in columns.items():
+        times = [time for time, _ in points]
+        values = []
+        for time in grid:
+            index = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
+            (t0, v0), (t1, v1) = points[index - 1], points[index]
+            values.append(v1 if time >= t1 else v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+        table[name] = values
+    rows = zip(*table.values())
+    path.write_text(" ".join(table) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def run(path, pairs, start, pd_toggles=(0.5e-6,)):
+    """OUT of the given pairs from start. PD starts high, or low where it toggles an even number of times."""
+    out = pulses(pairs, start)
+    end = out[-1] + 1e-6
+    pd = levels(VDD if len(pd_toggles) % 2 else 0.0, pd_toggles, end)
+    write(path, {"v(pd)": pd, "v(out)": levels(0.0, out, end)})
 
 
 def figures(capsys):
@@ -40,36 +67,9 @@ def figures(capsys):
     return found
 
 
-# convert
-def test_convert_reads_period_and_error(tmp_path, capsys):
-    for name, share in measure.CONVERT_INPUTS.items():
-        times, out = square([(share * B, 8)])
-        write(tmp_path / f"convert_{name}.txt", {"time": times, "v(out)": out})
-    measure.convert(tmp_path, VDD, B)
-    found = figures(capsys)
-    assert found["period_us"] == [pytest.approx(4 * KAPPA * DELTA / B * 1e6, rel=1e-4)]
-    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
-    assert found["duty_plus"] == [pytest.approx(0.75, abs=1e-4)]
-
-
-def test_convert_error_has_its_sign(tmp_path, capsys):
-    for name, share in measure.CONVERT_INPUTS.items():
-        times, out = square([(share * B + 0.006, 8)])
-        write(tmp_path / f"convert_{name}.txt", {"time": times, "v(out)": out})
-    measure.convert(tmp_path, VDD, B)
-    assert figures(capsys)["err_pct_fs"] == [pytest.approx(1.0, abs=0.01)] * 3
-
-
-def test_convert_without_a_run_fails(tmp_path):
+# waveform files
+def test_missing_run_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="no such waveform"):
-        measure.convert(tmp_path, VDD, B)
-
-
-def test_convert_with_too_few_pairs_fails(tmp_path):
-    for name in measure.CONVERT_INPUTS:
-        times, out = square([(0.0, 1)])
-        write(tmp_path / f"convert_{name}.txt", {"time": times, "v(out)": out})
-    with pytest.raises(measure.MeasureError, match="settled pulse pairs"):
         measure.convert(tmp_path, VDD, B)
 
 
@@ -79,22 +79,114 @@ def test_garbled_waveform_fails(tmp_path):
         measure.convert(tmp_path, VDD, B)
 
 
+def test_binary_waveform_fails(tmp_path):
+    (tmp_path / "convert_minus.txt").write_bytes(b"time v(out)\n" + bytes(range(128, 256)))
+    with pytest.raises(measure.MeasureError, match="convert_minus.txt: not a text file"):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_waveform_without_a_time_column_fails(tmp_path):
+    (tmp_path / "convert_minus.txt").write_text("t v(pd) v(out)\n0 1.8 0\n1e-6 0 0\n2e-6 0 1.8\n")
+    with pytest.raises(measure.MeasureError, match="first column is 't', not time"):
+        measure.convert(tmp_path, VDD, B)
+
+
+# convert
+def convert_case(tmp_path, shift=0.0, pairs=6, early=(), start=2e-6, pd_toggles=(0.5e-6,)):
+    for name, share in measure.CONVERT_INPUTS.items():
+        run(tmp_path / f"convert_{name}.txt", list(early) + [widths(share * B + shift)] * pairs, start, pd_toggles)
+
+
+def test_convert_reads_period_and_error(tmp_path, capsys):
+    convert_case(tmp_path, pairs=8)
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["period_us"] == [pytest.approx(4 * KAPPA * DELTA / B * 1e6, rel=1e-4)]
+    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
+    assert found["duty_minus"] == [pytest.approx(0.25, abs=1e-4)]
+    assert found["duty_plus"] == [pytest.approx(0.75, abs=1e-4)]
+
+
+def test_convert_error_has_its_sign(tmp_path, capsys):
+    convert_case(tmp_path, shift=0.006, pairs=8)
+    measure.convert(tmp_path, VDD, B)
+    assert figures(capsys)["err_pct_fs"] == [pytest.approx(1.0, abs=0.01)] * 3
+
+
+def test_settle_window_is_the_wake_up_limit():
+    limits = tomllib.loads((Path(__file__).parents[1] / "signoff" / "nerasdm.limits.toml").read_text())
+    wake_up = next(row for row in limits["spec"] if row["name"] == "wake_up")
+    assert measure.WAKE_LIMIT == pytest.approx(wake_up["max"] * 1e-6)
+
+
+# PD rises at 0.5 us and is released at 20 us. Three pairs of 12 and 8 us begin before the wake-up
+# limit (25, 45 and 65 us), and the good pairs begin at 85 us and later.
+WRONG = [(12e-6, 8e-6)] * 3
+
+
+def test_convert_takes_pairs_from_the_wake_up_limit_after_release(tmp_path, capsys):
+    convert_case(tmp_path, pairs=4, early=WRONG, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["pairs_minus"] == found["pairs_zero"] == found["pairs_plus"] == [4]
+    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
+    assert found["period_us"] == [pytest.approx(20, abs=1e-3)]
+
+
+@pytest.mark.parametrize("start, pairs", [(29.9e-6, 3), (10.1e-6, 4)])
+def test_convert_window_starts_exactly_at_the_limit(tmp_path, capsys, start, pairs):
+    # the last wrong pair begins 49.9 us after release, or the first good one 50.1 us after it
+    convert_case(tmp_path, pairs=pairs, early=WRONG, start=start, pd_toggles=(0.5e-6, 20e-6))
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["pairs_zero"] == [pairs]
+    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
+
+
+def test_convert_needs_three_settled_pairs(tmp_path, capsys):
+    convert_case(tmp_path, pairs=2, early=WRONG, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    with pytest.raises(measure.MeasureError, match="convert_minus: 2 settled pulse pairs from 50 us after PD release, 3 needed"):
+        measure.convert(tmp_path, VDD, B)
+    convert_case(tmp_path, pairs=3, early=WRONG, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    measure.convert(tmp_path, VDD, B)
+    assert figures(capsys)["pairs_zero"] == [3]
+
+
+def test_convert_with_too_few_pairs_fails(tmp_path):
+    convert_case(tmp_path, pairs=1)
+    with pytest.raises(measure.MeasureError, match="settled pulse pairs"):
+        measure.convert(tmp_path, VDD, B)
+
+
+@pytest.mark.parametrize("pd_toggles, text", [((), "0 PD releases, 1 expected"), ((0.5e-6, 5e-6, 6e-6, 7e-6), "2 PD releases, 1 expected")])
+def test_convert_needs_one_release(tmp_path, pd_toggles, text):
+    convert_case(tmp_path, pd_toggles=pd_toggles)
+    with pytest.raises(measure.MeasureError, match=text):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_convert_without_pd_fails(tmp_path):
+    for name in measure.CONVERT_INPUTS:
+        out = pulses([widths(0.0)] * 6, 2e-6)
+        write(tmp_path / f"convert_{name}.txt", {"v(out)": levels(0.0, out, out[-1] + 1e-6)})
+    with pytest.raises(measure.MeasureError, match="convert_minus: the waveform has no v\\(pd\\)"):
+        measure.convert(tmp_path, VDD, B)
+
+
 # linearity
 def linearity_case(tmp_path, bends):
     inputs = [B * (-0.5 + step / 8) for step in range(9)]
-    segments = [(x + bend, 10) for x, bend in zip(inputs, bends)]
-    times, out = square(segments)
-    vin, boundary, index = [], 1e-6, 0
-    starts = []
-    for x, pairs in segments:
-        starts.append(boundary)
-        high, low = widths(x)
-        boundary += pairs * (high + low)
-    for time in times:
-        while index + 1 < len(starts) and time >= starts[index + 1]:
-            index += 1
-        vin.append(0.9 + inputs[index])
-    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin_source)": vin, "v(vcm_source)": [0.9] * len(times)})
+    pairs = [widths(x + bend) for x, bend in zip(inputs, bends) for _ in range(10)]
+    out = pulses(pairs, 1e-6)
+    end = out[-1] + 1e-6
+
+    # step VIN at the start of every tenth pair
+    starts = out[0:-1:20]
+    vin = [(0.0, 0.9 + inputs[0])]
+    for time, x in zip(starts[1:], inputs[1:]):
+        vin += [(time - EDGE, vin[-1][1]), (time, 0.9 + x)]
+    write(tmp_path / "linearity.txt", {"v(out)": levels(0.0, out, end), "v(vin_source)": vin + [(end, vin[-1][1])],
+                                       "v(vcm_source)": [(0.0, 0.9), (end, 0.9)]})
 
 
 @pytest.mark.parametrize("bends, expected", [
@@ -116,65 +208,141 @@ def test_linearity_of_a_straight_line_is_zero(tmp_path, capsys):
 
 
 def test_linearity_needs_nine_steps(tmp_path):
-    times, out = square([(0.0, 20)])
-    write(tmp_path / "linearity.txt", {"time": times, "v(out)": out, "v(vin_source)": [0.9] * len(times), "v(vcm_source)": [0.9] * len(times)})
+    out = pulses([widths(0.0)] * 20, 1e-6)
+    end = out[-1] + 1e-6
+    write(tmp_path / "linearity.txt", {"v(out)": levels(0.0, out, end), "v(vin_source)": [(0.0, 0.9), (end, 0.9)],
+                                       "v(vcm_source)": [(0.0, 0.9), (end, 0.9)]})
     with pytest.raises(measure.MeasureError, match="1 input steps"):
         measure.linearity(tmp_path, VDD, B)
 
 
 # wake
-def wake_case(tmp_path, name, first_widths, x=0.0):
-    high, low = widths(x)
-    times, out, pd = [0.0, 5e-6, 5e-6 + 2e-9], [0.0, 0.0, 0.0], [VDD, VDD, 0.0]
-    time = 12e-6
-    for width in first_widths + [high] * 4:
-        times += [time, time + 2e-9, time + width, time + width + 2e-9]
-        out += [0.0, VDD, VDD, 0.0]
-        pd += [0.0] * 4
-        time += width + low
-    write(tmp_path / f"wake_{name}.txt", {"time": times, "v(pd)": pd, "v(out)": out})
-    return time
+HIGH, LOW = widths(0.0)
+
+
+def wake_case(tmp_path, name, first_widths, settled=4, tail=(), pulse_after=None, pd_toggles=None):
+    """PD released at 5 us and OUT rising 7 us later. With pulse_after, that many whole pulses run,
+    PD is high for 1 us from 3 us after the last one, and the listed widths follow the second release."""
+    release, out, toggles = 5e-6, [], [5e-6]
+    if pulse_after is not None:
+        out = pulses([(HIGH, LOW)] * pulse_after, release + 7e-6)[:-1]
+        entry = (out[-1] if out else release) + 3e-6
+        release = entry + 1e-6
+        toggles += [entry, release]
+    out += pulses([(width, LOW) for width in list(first_widths) + [HIGH] * settled + list(tail)], release + 7e-6)[:-1]
+    end = out[-1] + 1e-6
+    toggles = toggles if pd_toggles is None else pd_toggles
+    write(tmp_path / f"wake_{name}.txt", {"v(pd)": levels(VDD, toggles, end), "v(out)": levels(0.0, out, end)})
+
+
+def wake_cases(tmp_path):
+    for name in measure.WAKE_CASES:
+        wake_case(tmp_path, name, [], pulse_after=2 if name == "pulse" else None)
 
 
 def test_wake_finds_the_first_settled_pulse(tmp_path, capsys):
-    high = widths(0.0)[0]
-    low = widths(0.0)[1]
-    wake_case(tmp_path, "minus", [0.9 * high, 1.01 * high])
-    wake_case(tmp_path, "zero", [1.05 * high])
+    wake_case(tmp_path, "minus", [0.9 * HIGH, 1.01 * HIGH])
+    wake_case(tmp_path, "zero", [1.05 * HIGH])
     wake_case(tmp_path, "plus", [])
+    wake_case(tmp_path, "pulse", [], pulse_after=2)
     measure.wake(tmp_path, VDD, B)
-    assert figures(capsys)["t_wake_us"] == pytest.approx([7.0 + 1e6 * (0.9 * high + low), 7.0 + 1e6 * (1.05 * high + low), 7.0], abs=0.01)
+    found = figures(capsys)
+    expected = [7.0 + 1e6 * (0.9 * HIGH + LOW), 7.0 + 1e6 * (1.05 * HIGH + LOW), 7.0, 7.0]
+    assert [found[f"t_wake_{name}_us"][0] for name in measure.WAKE_CASES] == pytest.approx(expected, abs=0.01)
+    assert found["t_wake_us"] == [pytest.approx(max(expected), abs=0.01)]
+    assert found["width_zero_us"] == [pytest.approx(1e6 * HIGH, abs=0.01)]
+
+
+def test_wake_takes_the_pulse_after_a_late_outlier(tmp_path, capsys):
+    # a good pulse before the outlier must not count as settled
+    for name in ("minus", "zero", "plus"):
+        wake_case(tmp_path, name, [HIGH, 1.05 * HIGH])
+    wake_case(tmp_path, "pulse", [HIGH, 0.95 * HIGH, HIGH], pulse_after=1)
+    measure.wake(tmp_path, VDD, B)
+    found = figures(capsys)
+    expected = [7.0 + 1e6 * (2 * HIGH + 2 * LOW + 0.05 * HIGH)] * 3 + [7.0 + 1e6 * (2 * HIGH + 2 * LOW - 0.05 * HIGH)]
+    assert [found[f"t_wake_{name}_us"][0] for name in measure.WAKE_CASES] == pytest.approx(expected, abs=0.01)
+    assert found["t_wake_us"] == [pytest.approx(max(expected), abs=0.01)]
+
+
+def test_wake_times_the_pulse_case_from_its_last_release(tmp_path, capsys):
+    for name in ("minus", "zero", "plus"):
+        wake_case(tmp_path, name, [])
+    wake_case(tmp_path, "pulse", [1.1 * HIGH], pulse_after=3)
+    measure.wake(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["t_wake_pulse_us"] == [pytest.approx(7.0 + 1e6 * (1.1 * HIGH + LOW), abs=0.01)]
+    assert found["t_wake_us"] == found["t_wake_pulse_us"]
+
+
+def test_wake_pulse_needs_a_running_loop(tmp_path):
+    for name in ("minus", "zero", "plus"):
+        wake_case(tmp_path, name, [])
+    wake_case(tmp_path, "pulse", [], pulse_after=0)
+    with pytest.raises(measure.MeasureError, match="wake_pulse: no whole high pulse before PD was pulsed"):
+        measure.wake(tmp_path, VDD, B)
+
+
+def test_wake_pulse_needs_two_releases(tmp_path):
+    wake_cases(tmp_path)
+    wake_case(tmp_path, "pulse", [])
+    with pytest.raises(measure.MeasureError, match="wake_pulse: 1 PD releases, 2 expected"):
+        measure.wake(tmp_path, VDD, B)
+
+
+def test_wake_still_moving_at_the_end_fails(tmp_path):
+    wake_cases(tmp_path)
+    wake_case(tmp_path, "zero", [], tail=[1.03 * HIGH])
+    with pytest.raises(measure.MeasureError, match="wake_zero: the high width is still moving"):
+        measure.wake(tmp_path, VDD, B)
 
 
 def test_wake_without_pd_release_fails(tmp_path):
-    for name in measure.CONVERT_INPUTS:
-        wake_case(tmp_path, name, [])
-    path = tmp_path / "wake_zero.txt"
-    path.write_text(path.read_text().replace(f"{VDD:.12e}", f"{0:.12e}"))
-    with pytest.raises(measure.MeasureError, match="0 PD releases"):
+    wake_cases(tmp_path)
+    wake_case(tmp_path, "zero", [], pd_toggles=())
+    with pytest.raises(measure.MeasureError, match="wake_zero: 0 PD releases, 1 expected"):
+        measure.wake(tmp_path, VDD, B)
+
+
+def test_wake_with_two_pulses_fails(tmp_path):
+    wake_cases(tmp_path)
+    wake_case(tmp_path, "minus", [], settled=2)
+    with pytest.raises(measure.MeasureError, match="2 high pulses after release, 3 needed"):
         measure.wake(tmp_path, VDD, B)
 
 
 # offset
+def offset_case(tmp_path, pairs, start=2e-6, pd_toggles=(0.5e-6,)):
+    run(tmp_path / "offset.txt", pairs, start, pd_toggles)
+
+
 @pytest.mark.parametrize("x, expected", [(0.006, 1.0), (-0.012, -2.0)])
 def test_offset_is_percent_of_the_duty_span(tmp_path, capsys, x, expected):
-    times, out = square([(x, 8)])
-    write(tmp_path / "offset.txt", {"time": times, "v(out)": out})
+    offset_case(tmp_path, [widths(x)] * 8)
     measure.offset(tmp_path, VDD, B)
     assert figures(capsys)["duty_offset_pct_fs"] == [pytest.approx(expected, abs=0.01)]
 
 
-def test_wake_with_two_pulses_fails(tmp_path):
-    for name in measure.CONVERT_INPUTS:
-        wake_case(tmp_path, name, [])
-    path = tmp_path / "wake_minus.txt"
-    lines = path.read_text().split("\n")
-    path.write_text("\n".join(lines[:4 + 2 * 4]) + "\n")
-    with pytest.raises(measure.MeasureError, match="2 high pulses after release, 3 needed"):
-        measure.wake(tmp_path, VDD, B)
+def test_offset_takes_pairs_from_the_wake_up_limit_after_release(tmp_path, capsys):
+    offset_case(tmp_path, WRONG + [widths(0.006)] * 3, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    measure.offset(tmp_path, VDD, B)
+    assert figures(capsys)["duty_offset_pct_fs"] == [pytest.approx(1.0, abs=0.01)]
+
+
+def test_offset_needs_three_settled_pairs(tmp_path):
+    offset_case(tmp_path, WRONG + [widths(0.0)] * 2, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    with pytest.raises(measure.MeasureError, match="offset: 2 settled pulse pairs"):
+        measure.offset(tmp_path, VDD, B)
 
 
 # command line
 def test_command_fails_on_a_missing_run(tmp_path, capsys):
     assert measure.main(["convert", "--folder", str(tmp_path), "--vdd", "1.8", "-b", "0.6"]) == 1
     assert "error: " in capsys.readouterr().out
+
+
+def test_command_fails_on_a_binary_waveform(tmp_path, capsys):
+    (tmp_path / "offset.txt").write_bytes(b"\x00\x01\x02\xff")
+    assert measure.main(["offset", "--folder", str(tmp_path), "--vdd", "1.8", "-b", "0.6"]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("error: ") and "not a text file" in lines[0]

@@ -89,20 +89,21 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver |
 | top | `nerasdm.sp` | bias and core, with RDY as the enable of the core |
 
-The block benches give these figures, with the bias block feeding each block from its own supply. Each was run
-once with `make BENCH CORNER=...` on 2026-12-20, on the schematic.
+The block benches give these figures. In each, the bias block is released through its PD input and its RDY
+enables the block, and every block drives its real next stage. Each was run once with
+`signoff sim signoff/nerasdm.toml BENCH --corner CORNER` on 2026-12-20, on the schematic.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bias output current (ib_ua) | startup | 0.507 uA | 0.417 uA | 0.675 uA |
+| bias output current (ib_ua) | startup | 0.506 uA | 0.417 uA | 0.674 uA |
 | bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
-| RDY after PD release (t_rdy_us) | startup | 2.43 us | 3.60 us | 1.70 us |
-| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 3.93 uA | 3.15 uA | 5.41 uA |
-| effective R C (kappa_us) | ramp | 9.71 us | 11.86 us | 7.83 us |
+| RDY after PD release (t_rdy_us) | startup | 2.43 us | 3.60 us | 1.71 us |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 3.33 uA | 2.62 uA | 4.69 uA |
+| effective R C (kappa_us) | ramp | 9.72 us | 11.89 us | 7.84 us |
 | Schmitt trigger and driver supply, bias input not counted (i_vdd_ua) | hysteresis | 1.80 uA | 1.42 uA | 2.50 uA |
-| hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.5 mV | 303.0 mV |
-| delay at the upper and lower threshold | hysteresis | 78, 96 ns | 99, 105 ns | 60, 94 ns |
-| VREFP and VREFN gate on-resistance | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
+| hysteresis (delta_mv) | hysteresis | 303.9 mV | 304.8 mV | 303.2 mV |
+| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 78, 96 ns | 99, 105 ns | 60, 94 ns |
+| VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
 At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator short, Z (to VREFP)
 and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high pulse already has
@@ -114,14 +115,19 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 
 | Bench | What it runs |
 |---|---|
-| convert | the whole converter at -0.5b, 0 and +0.5b, 150 us each |
-| wake | three PD releases at -0.5b, 0 and +0.5b, 125 us each |
+| convert | the whole converter at -0.5b, 0 and +0.5b for 200, 162 and 200 us, decoding the pairs that begin 50 us or more after PD release, three at least |
+| wake | PD releases at -0.5b, 0 and +0.5b, and a 1 us PD pulse at 35 us while the loop runs at -0.5b, each run 123 us after its last release, with the worst case as the figure |
 | linearity | nine DC steps across full scale, each six periods of its input at slow_cold, 1.62 ms |
-| active, powerdown | mean currents, running at zero input and in PD at full-scale input |
-| offset | zero input after release, 150 us, in 30 fixed-seed mismatch samples at tt |
+| active | mean VDD current over two periods, running at zero input |
+| powerdown | PD entered at 40 us from a loop running at full-scale input, mean current of VDD, VIN, VCM, VREFP and VREFN from 20 to 40 us after PD rose |
+| offset | zero input for 162 us, settled pairs as in convert, in 30 fixed-seed mismatch samples at tt |
 | loop | Tian probe between the OTA output and Y, with the real bias and Schmitt trigger, 10 MOhm across C for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
-| startup | a 100 us supply ramp, then a PD pulse, with the bias outputs in NMOS diode loads |
-| ramp, hysteresis | the integrator's effective R C and the Schmitt trigger's thresholds and delays, for the model |
+| startup | a 100 us supply ramp, a PD pulse, and a dip to 0.5 V for 20 us with PD low, with an OTA and a Schmitt trigger on each pair of bias outputs, and the latest of the three settling times as the figure |
+| ramp, hysteresis | the integrator's effective R C with the Schmitt trigger on Y, and the Schmitt trigger's thresholds and delays with the integrator's own network on Z and Y, for the model |
+
+PD comes from a kit buffer (sky130_fd_sc_hd__buf_1) on the logic supply, driven with 1 ns edges, in every bench
+that has it. The current after PD entry falls roughly as 1/t while the OTA's PMOS gates drift towards VDD, so the
+powerdown figure is the mean over the stated window and not the peak after entry.
 
 ## Decoder
 
