@@ -18,7 +18,8 @@ run: setup
 	signoff sim $(CONFIG) convert --corner tt
 
 # Core layout from its script, in build/layout
-LAYOUT := build/layout/nerasdm_core.gds build/layout/nerasdm_integrator.gds
+BLOCKS := nerasdm_integrator nerasdm_schmitt nerasdm_driver
+LAYOUT := build/layout/nerasdm_core.gds $(BLOCKS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUT)
@@ -29,8 +30,11 @@ $(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
 	cd build/layout && $(MAGIC) ../../layout/nerasdm_core.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
 	@grep -E '^(drawing|nerasdm|wrote|error)' build/layout/magic.log
 	@grep -q '^wrote' build/layout/magic.log
-	cd build/layout && echo 'load nerasdm_integrator; gds write nerasdm_integrator.gds; quit -noprompt' | $(MAGIC) >> magic.log 2>&1
-	test -s build/layout/nerasdm_core.gds && test -s build/layout/nerasdm_integrator.gds
+	for block in $(BLOCKS); do \
+		(cd build/layout && echo "load $$block; gds write $$block.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1) || exit 1; \
+		test -s build/layout/$$block.gds || { echo "error: no $$block.gds"; exit 1; }; \
+	done
+	test -s build/layout/nerasdm_core.gds
 
 # Python tests, then every sign-off configuration
 test: pytest signoff

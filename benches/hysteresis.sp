@@ -1,6 +1,8 @@
 * Schmitt trigger and driver hysteresis
 
 .include ../cells/nerasdm_integrator.sp
+.include ../cells/nerasdm_schmitt.sp
+.include ../cells/nerasdm_driver.sp
 
 * ramp the supplies and references
 Vdd vdd 0 PWL(0 0 100n {vdd})

@@ -1,6 +1,7 @@
 * Integrator ramp rate
 
 .include ../cells/nerasdm_integrator.sp
+.include ../cells/nerasdm_schmitt.sp
 
 * feed supplies and references
 VDD vdd 0 {vdd}
@@ -20,7 +21,7 @@ VBIAS vdd_bias 0 {vdd}
 XBIAS vdd_bias 0 pd rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
 
 * integrator under test
-XDUT vdd 0 vin z vcm y ib rdy nerasdm_integrator
+XDUT vdd 0 vin z vcm y y ib rdy nerasdm_integrator
 
 * Schmitt trigger on Y, its Ra/Rb divider the real load, on its own supply
 VCMP vdd_cmp 0 {vdd}

@@ -1,4 +1,6 @@
 * Bias start-up and power-down
+.include ../cells/nerasdm_ota.sp
+.include ../cells/nerasdm_schmitt.sp
 
 * supply ramp, a power-down pulse with the supply up, then a dip to 0.5 V with PD low
 vdd vdd 0 pwl(0 0 100u {vdd} 200u {vdd} 201u 0.5 221u 0.5 222u {vdd})
