@@ -2,8 +2,8 @@
 .include ../cells/nerasdm.sp
 .include supplies.sp
 
-* each step lasts six periods of its input at the slowest corner
-.param period0=26u wake=30u
+* each step lasts six periods of its input at 30 us, above the slowest corner with the extracted core
+.param period0=30u wake=30u
 .param step0={6*period0/(1-0.25)}
 .param step1={6*period0/(1-0.140625)}
 .param step2={6*period0/(1-0.0625)}
@@ -46,6 +46,6 @@ vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vin_source) v(vcm_source)
-tran 50n 1.62m
+tran 50n 1.86m
 wrdata linearity.txt v(vin_source) v(vcm_source) v(out)
 .endc
