@@ -1,11 +1,14 @@
 # nerasdm
 
 CONFIG := signoff/nerasdm.toml
+CROSSINGS := signoff/crossings/nerasdm_crossings.toml
 CORNER ?= tt
+JOBS ?= 3
 BENCHES := convert wake linearity active powerdown offset loop startup ramp hysteresis
+CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives
 PYTHON ?= python3
 
-.PHONY: all run test setup pytest signoff pending clean $(BENCHES)
+.PHONY: all run test setup pytest signoff pending clean offset-corners crossings $(BENCHES)
 
 all: run
 
@@ -37,6 +40,14 @@ pending:
 # One bench at one corner, e.g. make wake CORNER=slow_cold
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Offset mismatch run at the slow and fast corners, which CI leaves out
+offset-corners: setup
+	signoff sim $(CONFIG) offset --samples 30 --corner slow_cold,fast_hot -j $(JOBS) --out build/offset-corners
+
+# Shortest bench of each block at the crossings of supply, temperature and passives
+crossings: setup
+	signoff sim $(CROSSINGS) startup loop ramp hysteresis convert --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

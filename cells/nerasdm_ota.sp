@@ -5,22 +5,25 @@
 * bias mirror
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMT tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-XMS OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+XMS OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
 
 * input pair
-XM1 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 $ 48 um2 each, 0.5 mV sigma
-XM2 first INP tail VSS sky130_fd_pr__nfet_01v8 w=16 l=3 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+XM1 mirror INN tail VSS sky130_fd_pr__nfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=1 $ 96 um2 each, 0.34 mV sigma, four 8 um fingers
+XM2 first INP tail VSS sky130_fd_pr__nfet_01v8 w=32 l=3 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 m=1
 
 * first-stage load
-XM3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 $ 42 um2 each, lvt for headroom at slow_cold
-XM4 first mirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1
+* The loads dominate the offset, weighted by gm_load/gm_pair. Regular Vt matches about twice as well per
+* root area as lvt, and at gm/Id 11 against 24 in the pair the weight is 0.44. It still leaves the pair
+* 0.19 V of drain-source voltage at slow_cold.
+XM3 mirror mirror VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=7 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=1 $ 42 um2 each, 0.9 mV sigma, two 3 um fingers
+XM4 first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=7 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=1
 
 * output stage
-XM5 OUT first VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=3 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=4 $ four load units at four times the load current, for zero systematic offset
+XM5 OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=7 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 m=6 $ six load units at six times the load current, for zero systematic offset. Four units left 62 deg of phase margin.
 
 * compensation
-XRZ first zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 65 kOhm. Keep it under 1/gm of the input pair, or the loop gain flattens above 0 dB past the zero.
-XCC zero OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XRZ first zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 65 kOhm. Keep it near 1/gm of the input pair, or the loop gain flattens above 0 dB past the zero.
+XCC zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, above the 1.2 pF gate load of the output stage
 
 * power-down gate tie
 * In power-down the output PMOS gate is tied to the load diode, not pulled to VDD. It then mirrors the load

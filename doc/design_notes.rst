@@ -2,9 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the blocks were designed, with its cause and the fix that is now
-in the circuit or bench. The figures come from the block's own bench (startup for the bias, loop and
-ramp for the OTA and integrator, hysteresis for the Schmitt trigger and driver, wake for the last
-entry) at the corner named, run on the version of the block that failed, on 2026-12-20.
+in the circuit or bench. The figures come from the block's own bench (startup for the bias, loop,
+ramp and offset for the OTA and integrator, hysteresis for the Schmitt trigger and driver, wake for
+the last entry) at the corner named, run on the version of the block that failed, on 2026-12-20.
 
 Bias
 ----
@@ -51,6 +51,40 @@ Jump of 0.49 V on Y at release
    down for 0.5 us when EN rose, which would trip the comparator early. In PD the gate is now tied
    to the load diode, so the output PMOS mirrors the load current (zero with the bias off, equal to
    the sink with it on).
+
+Duty offset of -1.49 to 1.63% FS at tt
+   The OTA's input offset counts twice in the duty, and weighting each device's threshold mismatch
+   by its gm puts 1.5 mV of the 1.6 mV input sigma in the lvt loads. They match about three times
+   worse per root area than the input pair and ran at gm/Id 15, weighted by gm_load/gm_pair = 0.64.
+   The loads are now pfet_01v8 of 6/7 at gm/Id 11 (weight 0.44) and the pair is 32/3, which gives
+   -0.58 to 0.72% FS.
+
+Phase margin of -2 degrees at fast_hot with 4/16 lvt loads
+   Long lvt loads cut their weight to 0.24, but the output PMOS, built of the same units, then had
+   a 1.4 pF gate and an fT near 2 MHz, so the second pole sat below the crossover. Regular Vt
+   matches about twice as well per root area, so a weight of 0.44 is enough, and its 6/7 unit is
+   about three times faster.
+
+Phase margin of -32 degrees with twice the first-stage current
+   At 1.5 uA a side the same 3 uA output stage needs only two load units, and its gm fell to half
+   that of the input pair. No nulling resistor under 1/gm of the pair then makes a left-half-plane
+   zero. The first stage stays at 0.75 uA a side.
+
+Phase margin of 25 degrees at fast_hot with split-length loads
+   With the Miller capacitor taken to the midpoint of the split output-side load and no nulling
+   resistor, the crossover stayed near 4.5 MHz at tt for capacitors of 0.8 to 1.8 pF, so the
+   capacitor did not set the dominant pole. The Miller capacitor with its nulling resistor is kept.
+
+Phase margin of 62 degrees with four output units
+   With the 6/7 loads the output stage of four units at 3 uA gave 61.5 degrees at fast_hot, short
+   of the 65 degrees kept for the layout's parasitics. It is now six units at 4.5 uA with a
+   nine-unit sink, which adds 1.5 uA to the active current.
+
+Phase margin of 64 degrees at slow transistors with low passives
+   At ss, 1.62 V and 0 C with low resistors and capacitors (make crossings), the low resistors
+   raise the bias current and the low capacitors shrink the Miller capacitor, so the loop crosses
+   over near 2 MHz with slow transistors. The Miller capacitor grew from 29 to 30 um square, which
+   gives 67.4 degrees there and 73.8 at fast_hot.
 
 Schmitt trigger and driver
 --------------------------

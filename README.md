@@ -50,6 +50,73 @@ corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and 
 The rows that are not built yet stand in `signoff/pending`, which `make test` prints at the end, together with
 the parts of the design that don't exist yet.
 
+## Corner mismatch and crossing runs
+
+Two more runs are make targets that CI does not call. Each was run once with `-j 3` on 2026-12-20 on
+this tree, on the schematic.
+
+`make offset-corners` runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and fast_hot
+(`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same
+bench at tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
+
+| Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
+|---|---|---|---|---|
+| slow_cold | 0.030% FS | 0.677% FS | -0.648% FS | 0.707% FS |
+| fast_hot | 0.080% FS | 0.640% FS | -0.560% FS | 0.721% FS |
+
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges
+allow (`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner
+...`). That configuration includes `signoff/nerasdm.toml` and adds four corners, each with VCM = VDD/2 and
+b = 0.6 V.
+
+| Crossing | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| slow_cold_high_supply | ss | 1.98 V | 0 C | high |
+| fast_hot_low_supply | ff | 1.62 V | 85 C | low |
+| slow_cold_low_passives | ss | 1.62 V | 0 C | low |
+| fast_hot_high_passives | ff | 1.98 V | 85 C | high |
+
+Every block works at every crossing, and bias_startup, integrator_phase_margin and conversion_error are
+met there. signoff also judges period_typical at each corner it is given, although the specification
+sets that limit at tt only, because R and C move the period untrimmed. It is printed as missed at all
+four crossings, which is the one reason that `make crossings` ends with an error status.
+
+| Figure | Bench | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_hot_high_passives |
+|---|---|---|---|---|---|
+| bias_startup (t_settle_us), at most 10 us | startup | 1.15 us | 1.00 us | 0.77 us | 1.09 us |
+| settling after PD, after the ramp (t_settle_pd_us, t_settle_ramp_us) | startup | 1.15, 0 us | 1.00, 0 us | 0.77, 0 us | 1.09, 0 us |
+| RDY after PD release (t_rdy_us) | startup | 3.16 us | 1.78 us | 2.47 us | 2.77 us |
+| bias output current (ib_ua, ib_ramp_ua) | startup | 0.434 uA | 0.653 uA | 0.562 uA | 0.502 uA |
+| bias current of its own (i_core_ua) | startup | 0.487 uA | 0.738 uA | 0.629 uA | 0.568 uA |
+| bias current in PD (i_pd_na) | startup | 0.068 nA | 0.329 nA | 0.058 nA | 0.355 nA |
+| load diode voltage (v_load_mv) | startup | 616 mV | 543 mV | 628 mV | 529 mV |
+| integrator_phase_margin (pm_deg), at least 60 deg | loop | 82.6 deg | 73.7 deg | 67.4 deg | 88.3 deg |
+| crossover of that copy (ugf_mhz) | loop | 1.40 MHz | 1.86 MHz | 1.82 MHz | 1.44 MHz |
+| OTA DC gain of that copy (gain_db) | loop | 87.4 dB | 85.0 dB | 84.3 dB | 88.1 dB |
+| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | -3.3 mV | -6.6 mV | -8.6 mV | 2.8 mV |
+| effective R C (kappa_us) | ramp | 11.89 us | 7.88 us | 7.07 us | 13.30 us |
+| ramp rate (ramp_v_per_us) | ramp | -0.0505 V/us | -0.0761 V/us | -0.0849 V/us | -0.0451 V/us |
+| integrator supply (i_int_ua) | ramp | 4.67 uA | 7.07 uA | 5.76 uA | 5.58 uA |
+| lowest X less VCM after release (x_low_mv) | ramp | 0.8 mV | 2.6 mV | -26.1 mV | -0.5 mV |
+| hysteresis (delta_mv) | hysteresis | 304.3 mV | 302.9 mV | 302.7 mV | 304.7 mV |
+| thresholds (y_dn_mv, y_up_mv) | hysteresis | -304.9, 303.7 mV | -303.4, 302.3 mV | -302.8, 302.6 mV | -305.6, 303.7 mV |
+| comparator and driver delays (td_dn_ns, td_up_ns) | hysteresis | 105, 81 ns | 87, 69 ns | 87, 83 ns | 111, 74 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.33, 1.99 ns | 2.76, 2.41 ns | 3.99, 3.43 ns | 1.84, 1.59 ns |
+| VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.21, 1.33 kOhm | 1.08, 1.41 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
+| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.56 uA | 2.31 uA | 1.91 uA | 1.87 uA |
+| driver supply (i_driver_ua) | hysteresis | 0.0084 uA | 0.0073 uA | 0.0064 uA | 0.0119 uA |
+| current in PD (i_pd_na) | hysteresis | 0.91 nA | 1.24 nA | 0.92 nA | 1.21 nA |
+| C in PD and at release (c_pd_v, c_release_v) | hysteresis | 1.98, 1.98 V | 1.62, 1.62 V | 1.62, 1.62 V | 1.98, 1.98 V |
+| OUT, and Z less VCM, in PD (out_pd_v, z_pd_mv) | hysteresis | 0.35 uV, 0.001 mV | 0.45 uV, 0.002 mV | 0.83 uV, 0.007 mV | 0.056 uV, 0.0002 mV |
+| period at zero input (period_us), period_typical binds at tt only | convert | 24.80 us | 16.51 us | 14.87 us | 27.68 us |
+| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.111, 0.022, 0.142% FS | -0.120, 0.037, 0.190% FS | -0.235, -0.027, 0.173% FS | -0.078, 0.024, 0.118% FS |
+| duty (duty_minus, duty_zero, duty_plus) | convert | 0.24945, 0.50011, 0.75071 | 0.24940, 0.50019, 0.75095 | 0.24882, 0.49986, 0.75087 | 0.24961, 0.50012, 0.75059 |
+| decoded input (x_minus_mv, x_zero_mv, x_plus_mv) | convert | -300.67, 0.13, 300.85 mV | -300.72, 0.22, 301.14 mV | -301.41, -0.16, 301.04 mV | -300.47, 0.14, 300.71 mV |
+| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 3, 3 | 4, 5, 4 | 5, 6, 5 | 2, 3, 2 |
+
+The X figure at slow_cold_low_passives is the dip right after release, while the OTA takes up the input
+current. It has no limit.
+
 ## Using it
 
 You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Python 3 and `signoff`, the project's sign-off command.
