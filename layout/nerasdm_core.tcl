@@ -182,7 +182,7 @@ proc mos_entry {entry supply} {
     lassign [dict get $devices $name] model nets params
     lassign $nets d g s b
     if {$b ne $supply} { error "$name: body on $b, expected $supply" }
-    set total [expr {[dict get $params w] * [dict get $params m] * [dict get [dict merge {nf 1} $params] nf]}]
+    set total [expr {[dict get $params w] * [dict get $params m]}]
     set width [expr {$total / $parts / $fingers}]
     set length [dict get $params l]
     if {$fingers > 1 && $length < 0.5} { error "$name: short fingers need staggered gate contacts" }
@@ -609,14 +609,15 @@ set parsed {}
 
 # Integrator: OTA mirrors and switches, input pair, loads, resistors, Miller and integrating capacitors
 set nfet sky130_fd_pr__nfet_01v8
-set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
+set pfet sky130_fd_pr__pfet_01v8
 set integrator_rows [list \
-    {n ota.MB ota.MTx3 ota.MSx6 net.MIN net.MF net.MIVN net.MS1 net.MS2} \
+    {n ota.MSx9 ota.MB ota.MTx3 net.MIN net.MF net.MIVN net.MS1 net.MS2} \
     [list n dummy:$nfet:8:3 ota.M1A ota.M2A ota.M2B ota.M1B dummy:$nfet:8:3] \
-    [list p dummy:$pfet_lvt:7:3 ota.M3A ota.M4A ota.M4B ota.M3B dummy:$pfet_lvt:7:3 ota.M5x4 ota.MP net.MIVP] \
+    [list n dummy:$nfet:8:3 ota.M2C ota.M1C ota.M1D ota.M2D dummy:$nfet:8:3] \
+    [list p dummy:$pfet:3:7 ota.M5/2x6 ota.M3A ota.M4A ota.M4B ota.M3B ota.M5/2x6 dummy:$pfet:3:7 ota.MP net.MIVP] \
     [list res {rin {VIN net.input 63.22} rf {Z net.feedback 63.22} rz {ota.first ota.zero 66}} \
         dummy {*}[lrepeat 16 rin rf] dummy rz] \
-    {cap ota.CC ota.zero YOTA {w 25 l 25}} \
+    {cap ota.CC ota.zero YOTA {w 30 l 30}} \
     {cap net.C X Y {w 24 l 24 nx 4 ny 2 bconnect 1 tconnect 1}}]
 
 # Schmitt trigger: pair and mirrors, loads, then the divider with Ra between pairs of Rb
