@@ -28,7 +28,10 @@ XM4A first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 p
 XM4B first mirror VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=1
 
 * output stage
-XM5 OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=12 $ six loads' worth of units at six times the load current, for zero systematic offset. Four left 62 deg of phase margin.
+* Six loads' worth of units at six times the load current, for zero systematic offset. Four left 62 deg
+* of phase margin. Half is drawn on each side of the loads.
+XM5A OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6
+XM5B OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6
 
 * compensation
 XRZ first zero VSS sky130_fd_pr__res_high_po w=0.35 l=66 $ 65 kOhm. Keep it near 1/gm of the input pair, or the loop gain flattens above 0 dB past the zero.
