@@ -33,7 +33,7 @@ $(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
 	cd build/layout && $(MAGIC) ../../layout/nerasdm_core.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
 	@grep -E '^(drawing|nerasdm|wrote|error)' build/layout/magic.log
 	@grep -q '^wrote' build/layout/magic.log
-	for block in $(BLOCKS); do \
+	@for block in $(BLOCKS); do \
 		(cd build/layout && echo "load $$block; gds write $$block.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1) || exit 1; \
 		test -s build/layout/$$block.gds || { echo "error: no $$block.gds"; exit 1; }; \
 	done

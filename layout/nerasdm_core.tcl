@@ -163,27 +163,20 @@ proc generate {instance model x y parameters} {
 # terminal drops a stub straight onto the track of its net. Nets that reach more than one
 # channel, and the block's ports, run on metal3 trunks at the block's left side.
 
-proc mos_kind {model} {
-    if {[string match *nfet* $model]} { return n }
-    if {[string match *pfet* $model]} { return p }
-    error "not a MOSFET: $model"
-}
-
 # Resolve a row entry into a drawn device: name, model, nets d g s, finger width, length, fingers
 proc mos_entry {entry supply} {
     global devices
     if {[regexp {^dummy:(\S+):(\S+):(\S+)$} $entry -> model width length]} {
         return [list $entry $model [list $supply $supply $supply] $width $length 1]
     }
-    regexp {^(.+?)(?:/(\d+))?(?:x(\d+))?$} $entry -> name parts fingers
-    if {$parts eq ""} { set parts 1 }
+    regexp {^(.+?)(?:x(\d+))?$} $entry -> name fingers
     if {$fingers eq ""} { set fingers 1 }
     if {![dict exists $devices $name]} { error "no device $name in the schematic" }
     lassign [dict get $devices $name] model nets params
     lassign $nets d g s b
     if {$b ne $supply} { error "$name: body on $b, expected $supply" }
     set total [expr {[dict get $params w] * [dict get $params m]}]
-    set width [expr {$total / $parts / $fingers}]
+    set width [expr {$total / $fingers}]
     set length [dict get $params l]
     if {$fingers > 1 && $length < 0.5} { error "$name: short fingers need staggered gate contacts" }
     return [list $entry $model [list $d $g $s] $width $length $fingers]
@@ -614,8 +607,8 @@ set integrator_rows [list \
     {n ota.MSx9 ota.MB ota.MTx3 net.MIN net.MF net.MIVN net.MS1 net.MS2} \
     [list n dummy:$nfet:8:3 ota.M1A ota.M2A ota.M2B ota.M1B dummy:$nfet:8:3] \
     [list n dummy:$nfet:8:3 ota.M2C ota.M1C ota.M1D ota.M2D dummy:$nfet:8:3] \
-    [list p dummy:$pfet:3:7 ota.M5/2x6 ota.M3A ota.M4A ota.M4B ota.M3B ota.M5/2x6 dummy:$pfet:3:7 ota.MP net.MIVP] \
-    [list res {rin {VIN net.input 63.22} rf {Z net.feedback 63.22} rz {ota.first ota.zero 66}} \
+    [list p dummy:$pfet:3:7 ota.M5Ax6 ota.M3A ota.M4A ota.M4B ota.M3B ota.M5Bx6 dummy:$pfet:3:7 ota.MP net.MIVP] \
+    [list res {rin {VIN net.input 57.83} rf {Z net.feedback 57.83} rz {ota.first ota.zero 66}} \
         dummy {*}[lrepeat 16 rin rf] dummy rz] \
     {cap ota.CC ota.zero YOTA {w 30 l 30}} \
     {cap net.C X Y {w 24 l 24 nx 4 ny 2 bconnect 1 tconnect 1}}]
