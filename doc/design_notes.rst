@@ -107,6 +107,77 @@ Dead time of 0.3 ns at fast_hot
    Measured at the switches' real turn-off levels, the break-before-make margin was thin. A
    long-channel inverter pair in each feedback path gives 1.6 ns or more.
 
+Layout
+------
+
+The entries below were met while the core was drawn with ``layout/nerasdm_core.tcl``. The DRC and LVS
+figures come from ``signoff run signoff/nerasdm_core.toml --only drc,lvs,pex`` and the periods from
+``signoff sim signoff/nerasdm.toml convert --corner tt``, each run on the failing version on 2026-12-20.
+
+MIM units of 34 um
+   The kit's capacitor generator stops at 30 um a side. The integrating capacitor is now eight 24 um
+   units (9.36 pF, as the four 34 um units gave) in a 4 by 2 array, and the Miller capacitor fits one
+   unit.
+
+LVS width mismatch on the split pair and loads
+   The pair and loads were drawn as halves of the schematic's single devices, and LVS reported W=8
+   against W=16. Parallel devices merge into a multiplier, never into a wider device, so a device
+   drawn in units must be written in units. The schematic now lists every unit of the pair, the
+   loads and the two halves of the output PMOS as an instance of its own, which also gives each unit
+   its own mismatch draw.
+
+Resistors extracted as res_generic_po
+   LVS found three generic poly resistors and too few res_high_po. Magic writes the resistor implant
+   of a generated cell only the first time that it writes the cell in a session, so the block written
+   second lost it. The script now writes the core alone, and make writes each block from its saved
+   view in a fresh session.
+
+Divider shorted at S
+   Ra and Rb meet at S, so a walk along the connections made one chain of 24 segments and put the
+   jumpers of both strings on one metal2 track, where they overlapped. Each string now has a track of
+   its own, and a resistor row names its strings by their end nets and segment count.
+
+Via enclosure errors at every stub
+   A 0.26 um square via1 gave the 0.055 um enclosure on all sides but not the 0.085 um that one
+   direction needs (met2.5, via.5a). Stub vias are 0.26 by 0.32 um, and the vias on the resistor pads
+   0.32 um square.
+
+P-diffusion over 15 um from a tap
+   Magic's full rules flagged the 14 um fingers of the first output PMOS (LU.3). Every device row
+   now has a tap stripe below and above it.
+
+Wide metal spacing at long gates
+   A gate stub as wide as the contact of a 4 um gate made metal1 over 3 um wide, which needs 0.28 um
+   to its neighbours. Gate stubs are at most 0.26 um wide.
+
+Block pins in the trunk area
+   The pins of a placed block were shifted by the core's row origin and not by the block's own
+   lower left, so they landed on the core's trunks. A block now records its bounds when it is drawn.
+
+Capacitor array off its place
+   The generator drew the 4 by 2 MIM array 81 um left of the box. Every generated device is now moved
+   to its place after it is drawn.
+
+Extracted period of 21.8 us at tt
+   The schematic gave 20.0 us and the first extracted core 21.8 us, over the 21 us limit. Magic adds
+   442 fF between the integrator's plates, because it counts the metal4 of the top plate over the
+   metal3 of the bottom plate, which lengthens R C by 4.7%. The Schmitt trigger's inner nets carry
+   17 to 34 fF of wiring, where the schematic had 5 fF, so each threshold's delay grew from 78 and
+   96 ns to 206 and 220 ns (hysteresis bench, extracted). A wider track pitch cut the period only to
+   21.6 us. Rin and Rf are now 16 segments of 57.83 um (0.94 MOhm), and the extracted period is
+   20.2 us. The schematic without the layout now runs about 7% fast, which is expected.
+
+Linearity steps too short at slow_cold
+   With the slower extracted loop a step at slow_cold held four pairs where the measurement needs
+   five (signoff run signoff/nerasdm.toml, duty_linearity). The steps now last six periods of their
+   input at 30 us.
+
+Loop gain crossing at 90 Hz
+   With the loop opened at YOTA, the first operating-point path ran from Y through 10 MOhm to Z, with
+   Z held to VCM by 1 uF. That capacitor cut the path at a few hertz, the loop gain fell through
+   0 dB near 90 Hz, and the bench read its margin there. The path now runs through a 1 GH choke
+   from Y to VIN, with VIN held at AC ground by 1 F, so it acts only at DC.
+
 Benches
 -------
 
