@@ -38,11 +38,13 @@ meas tran t_rdy when v(rdy)=$&half rise=1
 let t_window = t_rdy + 1u
 let t_end = t_rdy + 9u
 
-* time the ramp from -50 to -250 mV
-let upper = v(vcms)[0] - 0.05
-let lower = v(vcms)[0] - 0.25
-meas tran t_upper when v(y)=$&upper fall=1
-meas tran t_lower when v(y)=$&lower fall=1
+* time the ramp from -100 to -300 mV, from 1 us after release
+* The switches' edges kick X and Y down by up to 80 mV for a few ns at release, so a window that
+* starts at release would time the kick and not the ramp.
+let upper = v(vcms)[0] - 0.1
+let lower = v(vcms)[0] - 0.3
+meas tran t_upper when v(y)=$&upper fall=1 from=$&t_window
+meas tran t_lower when v(y)=$&lower fall=1 from=$&t_window
 let slope = -0.2/((t_lower - t_upper)*1e6)
 let kappa = -(v(refp)[0] - v(vcms)[0])/slope
 

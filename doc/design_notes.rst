@@ -172,6 +172,14 @@ Linearity steps too short at slow_cold
    five (signoff run signoff/nerasdm.toml, duty_linearity). The steps now last six periods of their
    input at 30 us.
 
+Ramp timed on the release kick
+   On the extracted integrator the ramp bench gave an R C of 12.0 us at tt and 21.1 us at
+   slow_cold. At release the falling edge of the switches' disable net couples 9.5 fF into the OTA
+   output and 4 fF into X, and kicks X and Y down by 59 to 75 mV for a few nanoseconds (x_low_mv),
+   which crossed the bench's first threshold at -50 mV. The bench now times the ramp from -100 to
+   -300 mV, starting 1 us after release, and gives 9.40, 11.47 and 7.60 us. The kick recovers within
+   1 us and is part of every wake-up figure.
+
 Loop gain crossing at 90 Hz
    With the loop opened at YOTA, the first operating-point path ran from Y through 10 MOhm to Z, with
    Z held to VCM by 1 uF. That capacitor cut the path at a few hertz, the loop gain fell through
