@@ -27,47 +27,94 @@ analog-to-digital converter with a double-buffered serial output interface, sect
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout),
-in the run `signoff run signoff/nerasdm.toml` of 2026-12-20 on this tree, which ended SIGNOFF OPEN. The typical
-corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff,
-1.98 V, 85 C with low ones.
+The core (integrator, Schmitt trigger and driver) is drawn and extracted. Every row of the macro is signed off
+on the extracted core with the bias block as its schematic, in the run `signoff run signoff/nerasdm.toml` of
+2026-12-20 on this tree, which ended SIGNOFF OPEN because the model and the counting logic are not built yet.
+signoff's own table marks these figures "on the schematic" because the bias is one. The schematic columns come
+from `signoff sim signoff/nerasdm.toml convert wake linearity active powerdown offset loop startup --schematic
+--corner tt,slow_cold,fast_hot` of the same day: the same transistors without any layout and without wire
+loads. The typical corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors,
+and fast_hot is ff, 1.98 V, 85 C with low ones.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| period_typical, period at zero input | 19 to 21 us, tt | 20.16 us | | | met |
-| conversion_error, decoded input less applied, worst of -0.5b, 0, +0.5b | within 2% FS | 0.151% | -0.173% | 0.157% | met |
-| wake_up, PD release to the first settled high pulse, worst input | at most 50 us | 12.4 us | 15.8 us | 9.7 us | met |
-| wake_up_fast (stretch) | at most 25 us | 12.4 us | 15.8 us | 9.7 us | met |
-| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.035% | 0.004% | 0.013% | met |
-| active_current, VDD at zero input | at most 20 uA, tt | 7.93 uA | | | met |
-| powerdown_current, VDD, VIN, VCM, VREFP and VREFN | at most 200 nA | 0.21 nA | 0.11 nA | 22.2 nA | met |
-| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -1.49% to 1.63% | | | met |
-| integrator_phase_margin, lowest of three load currents | at least 60 deg | 81.5 deg | 81.3 deg | 80.5 deg | met |
-| bias_startup, reference current within 5% | at most 10 us | 1.10 us | 1.07 us | 0.89 us | met |
-| model_period, model_duty, sndr | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
+| Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|---|---|
+| period_typical, period at zero input | 19 to 21 us, tt | 18.64 us | | | 20.20 us | | | met |
+| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.158% | -0.180% | 0.209% | 0.164% | -0.160% | 0.178% | met |
+| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 11.6 us | 14.9 us | 9.1 us | 12.3 us | 15.7 us | 9.7 us | met |
+| wake_up_fast (stretch) | at most 25 us | 11.6 us | 14.9 us | 9.1 us | 12.3 us | 15.7 us | 9.7 us | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.039% | 0.060% | 0.063% | 0.0014% | 0.0043% | 0.0016% | met |
+| active_current, VDD at zero input | at most 20 uA, tt | 9.47 uA | | | 9.54 uA | | | met |
+| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 47.0 nA | 52.2 nA | 56.3 nA | 55.2 nA | 57.2 nA | met |
+| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.88 to 0.80% | -0.96 to 0.81% | -0.85 to 0.83% | -0.83 to 0.79% | -0.90 to 0.78% | -0.79 to 0.79% | met |
+| integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.3 deg | 82.7 deg | 75.5 deg | 73.5 deg | 77.3 deg | 69.4 deg | met |
+| bias_startup, reference current within 5% | at most 10 us | 1.10 us | 1.02 us | 0.89 us | 1.10 us | 1.02 us | 0.89 us | met |
+| core_conversion_error, the core's own configuration | within 2% FS | | | | 0.164% | -0.160% | 0.178% | met |
+| model_period, model_duty, sndr | | | | | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | | | | not built |
+
+CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
+(below). The bias is not drawn, so its figures are equal in both columns. Rin and Rf were shortened by 8% so
+that the extracted period lands at 20.2 us, which leaves the schematic without layout at 18.6 us.
+`signoff run signoff/nerasdm_core.toml` of the same day, the drawn core alone, ended SIGNOFF PASS: zero DRC errors
+in the kit's KLayout deck and in Magic's full rules, an LVS match, 68,671 um2, core_conversion_error met at every
+corner, and its planted layout fault caught.
 
 The rows that are not built yet stand in `signoff/pending`, which `make test` prints at the end, together with
 the parts of the design that don't exist yet.
 
+## Layout
+
+![Core layout](doc/nerasdm_core_layout.png)
+
+`layout/nerasdm_core.tcl` draws the core in Magic with the kit's device generators, and `make layout` runs it into
+`build/layout`. The integrator (top), the Schmitt trigger (bottom left) and the driver (bottom right) are cells
+of their own, and the core places them and joins their pins. Within a block, devices stand in rows with a tap
+stripe below and above. Every source, drain and gate drops a metal1 stub straight onto a metal2 track of its net
+in the channel below or above its row, and nets that reach more than one channel run on metal3 trunks at the
+block's left side. Nothing is routed by search. The script reads every MOSFET's size and nets from the
+schematics in `cells/`, and a row that names a device the schematics lack stops the script.
+
+| Structure | How it is drawn |
+|---|---|
+| OTA input pair | four 8/3 units a side in two rows, ABBA over BAAB, a dummy at each row end |
+| OTA loads and output PMOS | the four 3/7 load units ABBA in the middle of one row, six output units on each side, dummies at the ends |
+| Rin and Rf | 16 segments of 57.83 um each, interleaved segment by segment, with a shorted dummy at each end |
+| Ra and Rb | 8 and 16 segments of 61.775 um, drawn Rb Ra Rb, with end dummies |
+| integrating capacitor | eight 24 um MIM units in a 4 by 2 array, top plates (X) joined above and bottom plates (Y) below |
+| Miller capacitor | one 30 um MIM unit between the resistors and the integrating capacitor |
+
+Resistor strings are given in the script by their end nets, segment count and length. LVS merges each string and
+does not compare resistor bodies, so the script's count and length must match the schematic by hand, and only
+the extracted netlist shows a difference (the planted fault below is such a slip). `make layout` writes each
+block from its saved view in a fresh Magic session, because Magic drops the resistor implant from a generated
+cell that it writes a second time in one session. The picture above is made by
+`$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png` and is committed
+with that generator.
+
+Extraction adds about 442 fF between the integrator's plates, because Magic counts the top plate's metal4 over
+the bottom plate's metal3, and 17 to 34 fF of wiring on each of the Schmitt trigger's inner nets. The comparator
+delay at each threshold rose from about 80 to about 210 ns at tt, and the extracted period ran 8% long before Rin
+and Rf were retuned. At release the falling edge of the switches' disable net kicks X and Y down by 60 to 80 mV
+for a few nanoseconds (x_low_mv of the ramp bench). It recovers within 1 us and is part of every wake-up figure.
+
 ## Corner mismatch and crossing runs
 
-Two more runs are make targets that CI does not call. Each was run once with `-j 3` on 2026-12-20 on
-this tree, on the schematic.
+Two more runs are make targets that CI does not call. Each was run once on 2026-12-20 on this tree, with the
+core extracted.
 
 `make offset-corners` runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and fast_hot
-(`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same
-bench at tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
+(`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same bench at
+tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
 
 | Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|
-| slow_cold | 0.030% FS | 0.677% FS | -0.648% FS | 0.707% FS |
-| fast_hot | 0.080% FS | 0.640% FS | -0.560% FS | 0.721% FS |
+| slow_cold | -0.063% FS | 0.841% FS | -0.903% FS | 0.778% FS |
+| fast_hot | -0.002% FS | 0.791% FS | -0.793% FS | 0.789% FS |
 
-`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges
-allow (`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner
-...`). That configuration includes `signoff/nerasdm.toml` and adds four corners, each with VCM = VDD/2 and
-b = 0.6 V.
+`make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow
+(`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner ...`). That
+configuration includes `signoff/nerasdm.toml` and adds four corners, each with VCM = VDD/2 and b = 0.6 V. The
+ramp figures come from a second run of the ramp bench alone, after its window was moved past the release kick.
 
 | Crossing | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -76,60 +123,51 @@ b = 0.6 V.
 | slow_cold_low_passives | ss | 1.62 V | 0 C | low |
 | fast_hot_high_passives | ff | 1.98 V | 85 C | high |
 
-Every block works at every crossing, and bias_startup, integrator_phase_margin and conversion_error are
-met there. signoff also judges period_typical at each corner it is given, although the specification
-sets that limit at tt only, because R and C move the period untrimmed. It is printed as missed at all
-four crossings, which is the one reason that `make crossings` ends with an error status.
+Every block works at every crossing, and bias_startup, integrator_phase_margin and conversion_error are met
+there. signoff also judges period_typical at each corner that it is given, although the specification sets that
+limit at tt only, because R and C move the period untrimmed. It is printed as missed at all four crossings, which
+is the one reason that `make crossings` ends with an error status.
 
 | Figure | Bench | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_hot_high_passives |
 |---|---|---|---|---|---|
-| bias_startup (t_settle_us), at most 10 us | startup | 1.15 us | 1.00 us | 0.77 us | 1.09 us |
-| settling after PD, after the ramp (t_settle_pd_us, t_settle_ramp_us) | startup | 1.15, 0 us | 1.00, 0 us | 0.77, 0 us | 1.09, 0 us |
-| RDY after PD release (t_rdy_us) | startup | 3.16 us | 1.78 us | 2.47 us | 2.77 us |
-| bias output current (ib_ua, ib_ramp_ua) | startup | 0.434 uA | 0.653 uA | 0.562 uA | 0.502 uA |
-| bias current of its own (i_core_ua) | startup | 0.487 uA | 0.738 uA | 0.629 uA | 0.568 uA |
-| bias current in PD (i_pd_na) | startup | 0.068 nA | 0.329 nA | 0.058 nA | 0.355 nA |
-| load diode voltage (v_load_mv) | startup | 616 mV | 543 mV | 628 mV | 529 mV |
-| integrator_phase_margin (pm_deg), at least 60 deg | loop | 82.6 deg | 73.7 deg | 67.4 deg | 88.3 deg |
-| crossover of that copy (ugf_mhz) | loop | 1.40 MHz | 1.86 MHz | 1.82 MHz | 1.44 MHz |
-| OTA DC gain of that copy (gain_db) | loop | 87.4 dB | 85.0 dB | 84.3 dB | 88.1 dB |
-| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | -3.3 mV | -6.6 mV | -8.6 mV | 2.8 mV |
-| effective R C (kappa_us) | ramp | 11.89 us | 7.88 us | 7.07 us | 13.30 us |
-| ramp rate (ramp_v_per_us) | ramp | -0.0505 V/us | -0.0761 V/us | -0.0849 V/us | -0.0451 V/us |
-| integrator supply (i_int_ua) | ramp | 4.67 uA | 7.07 uA | 5.76 uA | 5.58 uA |
-| lowest X less VCM after release (x_low_mv) | ramp | 0.8 mV | 2.6 mV | -26.1 mV | -0.5 mV |
-| hysteresis (delta_mv) | hysteresis | 304.3 mV | 302.9 mV | 302.7 mV | 304.7 mV |
-| thresholds (y_dn_mv, y_up_mv) | hysteresis | -304.9, 303.7 mV | -303.4, 302.3 mV | -302.8, 302.6 mV | -305.6, 303.7 mV |
-| comparator and driver delays (td_dn_ns, td_up_ns) | hysteresis | 105, 81 ns | 87, 69 ns | 87, 83 ns | 111, 74 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.33, 1.99 ns | 2.76, 2.41 ns | 3.99, 3.43 ns | 1.84, 1.59 ns |
+| bias_startup (t_settle_us), at most 10 us | startup | 1.14 us | 0.98 us | 0.91 us | 1.09 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 0.81 us | 0.32 us | 0.79 us | 0.51 us |
+| RDY after PD release (t_rdy_us) | startup | 3.17 us | 1.79 us | 2.48 us | 2.78 us |
+| bias output current (ib_ua) | startup | 0.434 uA | 0.653 uA | 0.562 uA | 0.501 uA |
+| bias current in PD (i_pd_na) | startup | 0.064 nA | 0.321 nA | 0.047 nA | 0.349 nA |
+| integrator_phase_margin (pm_deg), at least 60 deg | loop | 78.2 deg | 69.3 deg | 63.7 deg | 83.5 deg |
+| crossover of that copy (ugf_mhz) | loop | 1.24 MHz | 1.63 MHz | 1.59 MHz | 1.26 MHz |
+| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | -0.35 mV | -0.60 mV | -0.70 mV | 0.33 mV |
+| effective R C (kappa_us) | ramp | 11.42 us | 7.62 us | 6.84 us | 12.76 us |
+| integrator supply (i_int_ua) | ramp | 4.08 uA | 6.25 uA | 4.79 uA | 5.07 uA |
+| lowest X less VCM after release (x_low_mv) | ramp | -63 mV | -57 mV | -79 mV | -63 mV |
+| hysteresis (delta_mv) | hysteresis | 311.5 mV | 308.7 mV | 309.1 mV | 311.6 mV |
+| comparator and driver delays (td_dn_ns, td_up_ns) | hysteresis | 241, 223 ns | 196, 180 ns | 216, 218 ns | 235, 199 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 10.7, 8.7 ns | 12.7, 10.6 ns | 19.1, 15.6 ns | 8.2, 6.8 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.21, 1.33 kOhm | 1.08, 1.41 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
-| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.56 uA | 2.31 uA | 1.91 uA | 1.87 uA |
-| driver supply (i_driver_ua) | hysteresis | 0.0084 uA | 0.0073 uA | 0.0064 uA | 0.0119 uA |
-| current in PD (i_pd_na) | hysteresis | 0.91 nA | 1.24 nA | 0.92 nA | 1.21 nA |
-| C in PD and at release (c_pd_v, c_release_v) | hysteresis | 1.98, 1.98 V | 1.62, 1.62 V | 1.62, 1.62 V | 1.98, 1.98 V |
-| OUT, and Z less VCM, in PD (out_pd_v, z_pd_mv) | hysteresis | 0.35 uV, 0.001 mV | 0.45 uV, 0.002 mV | 0.83 uV, 0.007 mV | 0.056 uV, 0.0002 mV |
-| period at zero input (period_us), period_typical binds at tt only | convert | 24.80 us | 16.51 us | 14.87 us | 27.68 us |
-| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.111, 0.022, 0.142% FS | -0.120, 0.037, 0.190% FS | -0.235, -0.027, 0.173% FS | -0.078, 0.024, 0.118% FS |
-| duty (duty_minus, duty_zero, duty_plus) | convert | 0.24945, 0.50011, 0.75071 | 0.24940, 0.50019, 0.75095 | 0.24882, 0.49986, 0.75087 | 0.24961, 0.50012, 0.75059 |
-| decoded input (x_minus_mv, x_zero_mv, x_plus_mv) | convert | -300.67, 0.13, 300.85 mV | -300.72, 0.22, 301.14 mV | -301.41, -0.16, 301.04 mV | -300.47, 0.14, 300.71 mV |
-| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 3, 3 | 4, 5, 4 | 5, 6, 5 | 2, 3, 2 |
-
-The X figure at slow_cold_low_passives is the dip right after release, while the OTA takes up the input
-current. It has no limit.
+| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.59 uA | 2.34 uA | 1.93 uA | 1.92 uA |
+| current in PD (i_pd_na) | hysteresis | 1.24 nA | 1.59 nA | 1.15 nA | 1.55 nA |
+| period at zero input (period_us), period_typical binds at tt only | convert | 24.46 us | 16.40 us | 14.90 us | 27.19 us |
+| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.109, 0.021, 0.149% FS | -0.112, 0.048, 0.203% FS | -0.214, -0.024, 0.177% FS | -0.076, 0.030, 0.133% FS |
+| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 6, 7, 6 | 4, 3, 3 |
 
 ## Using it
 
-You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Python 3 and `signoff`, the project's sign-off command.
-`signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed
-off. A run that ends SIGNOFF OPEN has met everything except the items of `signoff/pending`.
+You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Magic, Python 3 and `signoff`, the project's sign-off
+command. `signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN has met everything except the items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
+| `make layout` | Draws the core and its three blocks into `build/layout/*.gds` |
 | `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
-| `make test` | Installs the Python packages, runs the Python tests, then `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make test` | Installs the Python packages, runs the Python tests, draws the core, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis) |
+| `make offset-corners`, `make crossings` | The runs of the section above |
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`.
+CI runs `.ci/run`, which installs what it uses and then calls `make test`. Two configurations are signed off:
+`signoff/nerasdm.toml` (kind models) holds every row of the macro, and `signoff/nerasdm_core.toml` (kind analog)
+holds the drawn core with its DRC, LVS and one row of its own.
 
 ## Ports
 
@@ -149,32 +187,35 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Block | File | Content |
 |---|---|---|
 | bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm, 0.25 uA a branch), start-up injector gated by PD and a current detector, bias-ready output RDY, four 0.5 uA outputs of which two are spares for a second channel |
-| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 48 um2, pfet_01v8_lvt loads of 42 um2, output PMOS of four load units at four times the load current, 1.25 pF with 65 kOhm nulling resistor |
-| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 1.0 MOhm, C = 4 x 34 x 34 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf |
-| Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
+| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with 65 kOhm nulling resistor |
+| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.94 MOhm in 16 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
+| Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units of four segments each, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
 | driver | `nerasdm_driver.sp` | break-before-make gates from VREFP and VREFN to Z, Z park gate to VCM, OUT buffer held low in PD |
-| core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver |
+| core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver, with YOTA joined to Y, drawn |
 | top | `nerasdm.sp` | bias and core, with RDY as the enable of the core |
 
-The block benches give these figures. In each, the bias block is released through its PD input and its RDY
-enables the block, and every block drives its real next stage. Each was run once with
-`signoff sim signoff/nerasdm.toml BENCH --corner CORNER` on 2026-12-20, on the schematic.
+The block benches give these figures on the extracted blocks. In each, the bias block is released through its
+PD input and its RDY enables the block, and every block drives its real next stage. They come from
+`signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-20, the
+ramp figures from the same command for the ramp bench alone after its window was moved past the release kick.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | bias output current (ib_ua) | startup | 0.506 uA | 0.417 uA | 0.674 uA |
 | bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
-| RDY after PD release (t_rdy_us) | startup | 2.43 us | 3.60 us | 1.71 us |
-| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 3.33 uA | 2.62 uA | 4.69 uA |
-| effective R C (kappa_us) | ramp | 9.72 us | 11.89 us | 7.84 us |
-| Schmitt trigger and driver supply, bias input not counted (i_vdd_ua) | hysteresis | 1.80 uA | 1.42 uA | 2.50 uA |
-| hysteresis (delta_mv) | hysteresis | 303.9 mV | 304.8 mV | 303.2 mV |
-| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 78, 96 ns | 99, 105 ns | 60, 94 ns |
+| RDY after PD release (t_rdy_us) | startup | 2.44 us | 3.60 us | 1.71 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 0.60 us | 0.64 us | 0.29 us |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 4.77 uA | 3.81 uA | 6.64 uA |
+| effective R C (kappa_us) | ramp | 9.40 us | 11.47 us | 7.60 us |
+| kick of X at release (x_low_mv) | ramp | -59 mV | -75 mV | -62 mV |
+| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.0 mV |
+| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 206, 220 ns | 261, 257 ns | 163, 200 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 11.6, 9.6 ns | 19.0, 15.6 ns | 8.2, 6.8 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
-At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator short, Z (to VREFP)
-and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high pulse already has
-its full width.
+At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator
+short, Z (to VREFP) and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high
+pulse already has its full width.
 
 The decks in `benches/` are plain ngspice decks, one a bench, that `signoff` runs at each corner. Figures that
 ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the wake-up pulse) come from
@@ -184,13 +225,13 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 |---|---|
 | convert | the whole converter at -0.5b, 0 and +0.5b for 200, 162 and 200 us, decoding the pairs that begin 50 us or more after PD release, three at least |
 | wake | PD releases at -0.5b, 0 and +0.5b, and a 1 us PD pulse at 35 us while the loop runs at -0.5b, each run 123 us after its last release, with the worst case as the figure |
-| linearity | nine DC steps across full scale, each six periods of its input at slow_cold, 1.62 ms |
+| linearity | nine DC steps across full scale, each six periods of its input at 30 us, 1.86 ms |
 | active | mean VDD current over two periods, running at zero input |
 | powerdown | PD entered at 40 us from a loop running at full-scale input, mean current of VDD, VIN, VCM, VREFP and VREFN from 20 to 40 us after PD rose |
 | offset | zero input for 162 us, settled pairs as in convert, in 30 fixed-seed mismatch samples at tt |
-| loop | Tian probe between the OTA output and Y, with the real bias and Schmitt trigger, 10 MOhm across C for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
+| loop | Tian probe between YOTA and Y of the extracted integrator, with the real bias and Schmitt trigger, a 1 GH choke from Y to VIN and 1 F from VIN to VCM for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
 | startup | a 100 us supply ramp, a PD pulse, and a dip to 0.5 V for 20 us with PD low, with an OTA and a Schmitt trigger on each pair of bias outputs, and the latest of the three settling times as the figure |
-| ramp, hysteresis | the integrator's effective R C with the Schmitt trigger on Y, and the Schmitt trigger's thresholds and delays with the integrator's own network on Z and Y, for the model |
+| ramp, hysteresis | the integrator's effective R C with the Schmitt trigger on Y, timed from -100 to -300 mV starting 1 us after release, and the Schmitt trigger's thresholds and delays with the integrator's own network on Z and Y, for the model |
 
 PD comes from a kit buffer (sky130_fd_sc_hd__buf_1) on the logic supply, driven with 1 ns edges, in every bench
 that has it. The current after PD entry falls roughly as 1/t while the OTA's PMOS gates drift towards VDD, so the
@@ -210,7 +251,9 @@ An edge file holds `time_s level` lines and a word file `level count partial sat
 counts of 50 ns. A pair is a high width and the low width after it. The decoder drops every pair that holds a
 partial or saturated word and the first pair after a saturated word. A word with overrun set follows lost
 words, so the decoder never pairs across it and discards an unpaired word before it. A refused edge, word or line
-raises `DecodeError`, whose message names it and whose `decoded` holds every sample decoded before it.
+raises `DecodeError`, whose message names it and whose `decoded` holds every sample decoded before it. An empty,
+missing, unreadable or non-text file, fewer than one whole pair, a time that is not finite and a b that is not
+positive are refused the same way, and the command prints one `error:` line and exits with status 1.
 
 ## Counting logic
 
@@ -222,15 +265,16 @@ that replaces it, so that the decoder knows that words are missing before that w
 
 ## Faults
 
-`signoff run` plants two faults in a copy of the project, each a slip a designer could make, and requires that a
-row then fails.
+`signoff run` plants three faults in a copy of the project, each a slip a designer could make, redraws the layout
+where the slip touches it, and requires that a row then fails.
 
-| Patch | Slip | Row that catches it |
-|---|---|---|
-| `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, so it conducts through PD | powerdown_current |
-| `tests/faults/short_rb_string.patch` | three Rb units where four belong, so Ra/Rb is 2/3 | period_typical |
+| Configuration | Patch | Slip | Row that catches it |
+|---|---|---|---|
+| nerasdm | `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, so it conducts through PD | powerdown_current |
+| nerasdm | `tests/faults/short_rb_string.patch` | three Rb units where four belong, in the schematic and the drawing, so Ra/Rb is 2/3 | period_typical |
+| nerasdm_core | `tests/faults/rin_segment_left_out.patch` | one Rin segment left out of the drawn interleave, which LVS does not see | core_conversion_error |
 
 ## Documents
 
-`doc/design_review.rst` holds the review of the plan with the run that covers each finding, and
-`doc/design_notes.rst` every design failure met so far, with its cause and fix.
+`doc/design_review.rst` holds the reviews of the plan and of the first cut with the run that covers each finding,
+and `doc/design_notes.rst` every design failure met so far, with its cause and fix.
