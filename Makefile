@@ -7,6 +7,7 @@ JOBS ?= 3
 BENCHES := convert wake linearity active powerdown offset loop startup ramp hysteresis
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: all run test setup layout pytest signoff pending clean offset-corners crossings $(BENCHES)
 
