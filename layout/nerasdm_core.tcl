@@ -5,9 +5,7 @@ set cells [file join $root cells]
 
 # Geometry in um
 set track_pitch 1.0
-set track_width 0.26
 set trunk_pitch 1.0
-set trunk_width 0.4
 set device_gap 0.8
 set channel_margin 0.45
 set tap_height 0.5
@@ -68,8 +66,6 @@ proc flatten {cell prefix netmap} {
             if {[dict exists $netmap $net]} { lappend mapped [dict get $netmap $net] } else { lappend mapped $prefix$net }
         }
 
-        # Leave out ideal wire loads; they must be gone before LVS anyway.
-        if {[string match {[Cc]*} $name]} continue
         if {[dict exists $subckts $model]} {
             set inner {}
             foreach port [dict get $subckts $model ports] net $mapped { dict set inner $port $net }
@@ -266,7 +262,7 @@ proc resistor_ends {row} {
     return $ends
 }
 
-proc safe {name} { return [string map {. _ / _ : _} $name] }
+proc safe {name} { return [string map {. _ : _} $name] }
 
 # Terminals are {net x y layer direction width}, y at the pad edge that faces the channel
 
