@@ -26,9 +26,10 @@ VDD vdd 0 {vdd}
 VCMS vcms 0 {vcm}
 VLOW low 0 {vcm-0.5}
 
-* set the load current to 0.5 V over R/3
-* The reference is a res_high_po resistor, so the 1.5 uA load follows R across corners.
-XRL vcms sense 0 sky130_fd_pr__res_high_po w=0.35 l=342
+* set the load current to the peak output current, 0.5 V over 316 um of res_high_po
+* The peak is 0.9 V/Rin plus 0.9 V/(Ra + Rb) and a little overshoot, 1.6 uA at tt. The reference is a
+* res_high_po resistor, so the load follows R across corners.
+XRL vcms sense 0 sky130_fd_pr__res_high_po w=0.35 l=316
 VSENSE sense low 0
 
 * copy 1, no load

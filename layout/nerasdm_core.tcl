@@ -604,7 +604,7 @@ set integrator_rows [list \
     [list n dummy:$nfet:8:3 ota.M1A ota.M2A ota.M2B ota.M1B dummy:$nfet:8:3] \
     [list n dummy:$nfet:8:3 ota.M2C ota.M1C ota.M1D ota.M2D dummy:$nfet:8:3] \
     [list p dummy:$pfet:3:7 ota.M5Ax6 ota.M3A ota.M4A ota.M4B ota.M3B ota.M5Bx6 dummy:$pfet:3:7 ota.MP net.MIVP] \
-    [list res {rin {VIN net.input 57.83} rf {Z net.feedback 57.83} rz {ota.first ota.zero 66}} \
+    [list res {rin {VIN net.input 58.58} rf {Z net.feedback 58.58} rz {ota.first ota.zero 75.4}} \
         dummy {*}[lrepeat 16 rin rf] dummy rz] \
     {cap ota.CC ota.zero YOTA {w 30 l 30}} \
     {cap net.C X Y {w 24 l 24 nx 4 ny 2 bconnect 1 tconnect 1}}]
