@@ -164,8 +164,18 @@ Extracted period of 21.8 us at tt
    metal3 of the bottom plate, which lengthens R C by 4.7%. The Schmitt trigger's inner nets carry
    17 to 34 fF of wiring, where the schematic had 5 fF, so each threshold's delay grew from 78 and
    96 ns to 206 and 220 ns (hysteresis bench, extracted). A wider track pitch cut the period only to
-   21.6 us. Rin and Rf are now 16 segments of 57.83 um (0.94 MOhm), and the extracted period is
-   20.2 us. The schematic without the layout now runs about 7% fast, which is expected.
+   21.6 us. Rin and Rf were first shortened to 16 segments of 57.83 um for 20.2 us. The MIM top plate
+   shields most of that metal4 from the metal3, so a later review removed the plate overlap from the
+   extracted netlist and found 19.33 us, too close to the lower limit. Rin and Rf are now 16 segments
+   of 58.58 um (0.95 MOhm), which gives 20.43 us on the extracted core and 19.55 us without the plate
+   overlap. The schematic without any layout runs at 18.84 us.
+
+Phase margin of 62.6 degrees at ss with low passives
+   With the loop bench's load raised to the real peak output current (1.6 uA at tt), the extracted
+   integrator had 62.6 degrees at ss, 1.62 V, 0 C with low passives (loop bench of make crossings),
+   and a review estimated about 2 degrees less without the plate overlap. A 76 kOhm nulling
+   resistor gives 65.1 degrees there and 69.4 at fast_hot. At 86 kOhm the crossover jumped past the
+   zero to 3.2 MHz at fast_hot and the margin fell to 64.8 degrees.
 
 Linearity steps too short at slow_cold
    With the slower extracted loop a step at slow_cold held four pairs where the measurement needs

@@ -5,7 +5,8 @@ The plan of nerasdm was reviewed before any circuit was drawn, by working concre
 the worst corner and recomputing its budgets. Each finding below was checked against the kit's models or
 the loop equations and the plan was changed. The last column names the test or run that shows the fix.
 A second review of the plan added cases 14 and 15. A later review of the first cut ran and read the
-decoder, the measurements and the benches, and added the cases from 16 on. Figures in the failing
+decoder, the measurements and the benches, and added cases 16 to 22. A review of the changed OTA and of
+the drawn core, made on the extracted netlist, added the cases from 23 on. Figures in the failing
 cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
@@ -49,8 +50,10 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - An output PMOS of another type or current density than the first-stage load gives 10.8 mV of
        systematic offset at the input.
      - serious
-     - The output PMOS is pfet_01v8_lvt at the load's current density, the loads are 40 um2 or more,
-       and the offset budget counts mean and 3 sigma together.
+     - The output PMOS is of the load's type at the load's current density, the loads are 40 um2 or
+       more, and the offset budget counts mean and 3 sigma together. The loads and the output PMOS
+       were pfet_01v8_lvt in the first cut and are regular pfet_01v8 since the offset was cut to
+       0.8% FS.
      - duty_offset, conversion_error at zero input
    * - 6
      - Rin stays tied to VCM in PD, so a full-scale input draws 341 nA at fast_hot.
@@ -198,3 +201,47 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - moderate
      - Both loads follow the kit's pin order, A VGND VNB VPB VPWR Y.
      - every whole-converter bench and the startup bench at tt, 2026-12-20
+   * - 23
+     - The ramp bench timed the integrator from the first time Y fell 50 mV below VCM. On the
+       extracted core the switches' release kicks Y past that point for a few nanoseconds, so the
+       bench gave an effective R C of 12.00, 21.06 and 9.76 us at tt, slow_cold and fast_hot, 28 to
+       84% above the slope of the ramp itself (9.40, 11.47 and 7.60 us). The model is to take its
+       R C from this bench.
+     - serious
+     - The bench times the ramp from -100 to -300 mV, starting 1 us after RDY.
+     - ramp bench at tt, slow_cold and fast_hot, 2026-12-20 (the figures in the README);
+       model_period (pending)
+   * - 24
+     - Rin and Rf were shortened until the extracted period read 20.2 us at tt, but Magic counts
+       437 fF between the integrator's plates and 82 fF across the Miller capacitor where the MIM top
+       plate shields the metal4 from the metal3. With those two removed the period was 19.33 us, 0.33
+       us inside the limit, and the phase margin at ss, 1.62 V, 0 C with low passives fell from 63.7
+       to 60.6 degrees with the real peak load.
+     - moderate
+     - Rin and Rf are 16 segments of 58.58 um, between the two netlists, and the nulling resistor is
+       76 kOhm. The period at tt is 20.43 us on the extracted core and 19.55 us with the two
+       capacitors removed, and the margin at ss with low passives is 65.1 degrees with the real load.
+     - period_typical (signoff run signoff/nerasdm.toml, 2026-12-20); convert at tt with the two
+       capacitors removed from the extracted netlist; loop bench in make crossings, 2026-12-20
+   * - 25
+     - The loop bench's load of 1.5 uA was sized for R = 1 MOhm. The real peak output current,
+       0.9 V/Rin plus 0.9 V/(Ra + Rb), is 1.56 uA at tt and 1.92 uA at ss with low passives, where
+       the margin was 62.7 degrees with it against 63.7 with the bench's load.
+     - minor
+     - The load resistor is 316 um of res_high_po, 1.6 uA at tt, and follows R across corners.
+     - integrator_phase_margin; loop bench in make crossings, 2026-12-20
+   * - 26
+     - The documents contradicted the design: the README's results came from the schematic and
+       described lvt loads, 1.0 MOhm and four 34 um capacitor units, the pending list still named the
+       drawn core as not built, and case 5 named lvt for the output PMOS.
+     - minor
+     - The README's tables come from the extracted runs, the pending list holds only what is not
+       built, and case 5 gives both load types.
+     - none, documents only
+   * - 27
+     - The port table promised at most 1.2 uA from VREFP or VREFN while running. The peak is
+       0.6 V/Rf plus 0.9 V/(Ra + Rb), from the kit's resistor values 1.24 uA at tt, 1.36 uA at
+       fast_hot and 1.53 uA at ss with low passives. The mean stays below 0.8 uA.
+     - minor
+     - The port table gives the peak and the mean with the worst case.
+     - none, a calculation from the resistor values

@@ -38,25 +38,28 @@ and fast_hot is ff, 1.98 V, 85 C with low ones.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical, period at zero input | 19 to 21 us, tt | 18.64 us | | | 20.20 us | | | met |
-| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.158% | -0.180% | 0.209% | 0.164% | -0.160% | 0.178% | met |
-| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 11.6 us | 14.9 us | 9.1 us | 12.3 us | 15.7 us | 9.7 us | met |
-| wake_up_fast (stretch) | at most 25 us | 11.6 us | 14.9 us | 9.1 us | 12.3 us | 15.7 us | 9.7 us | met |
-| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.039% | 0.060% | 0.063% | 0.0014% | 0.0043% | 0.0016% | met |
-| active_current, VDD at zero input | at most 20 uA, tt | 9.47 uA | | | 9.54 uA | | | met |
-| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 47.0 nA | 52.2 nA | 56.3 nA | 55.2 nA | 57.2 nA | met |
-| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.88 to 0.80% | -0.96 to 0.81% | -0.85 to 0.83% | -0.83 to 0.79% | -0.90 to 0.78% | -0.79 to 0.79% | met |
-| integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.3 deg | 82.7 deg | 75.5 deg | 73.5 deg | 77.3 deg | 69.4 deg | met |
-| bias_startup, reference current within 5% | at most 10 us | 1.10 us | 1.02 us | 0.89 us | 1.10 us | 1.02 us | 0.89 us | met |
-| core_conversion_error, the core's own configuration | within 2% FS | | | | 0.164% | -0.160% | 0.178% | met |
+| period_typical, period at zero input | 19 to 21 us, tt | 18.84 us | | | 20.43 us | | | met |
+| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.122% | -0.144% | 0.150% | 0.163% | -0.159% | 0.177% | met |
+| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
+| wake_up_fast (stretch) | at most 25 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.048% | 0.023% | 0.081% | 0.0016% | 0.0039% | 0.0016% | met |
+| active_current, VDD at zero input | at most 20 uA, tt | 9.47 uA | | | 9.53 uA | | | met |
+| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 46.3 nA | 52.2 nA | 56.3 nA | 57.9 nA | 57.3 nA | met |
+| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.87 to 0.81% | -0.92 to 0.78% | -0.84 to 0.82% | -0.87 to 0.79% | -0.94 to 0.78% | -0.84 to 0.79% | met |
+| integrator_phase_margin, lowest of three load currents | at least 60 deg | 80.4 deg | 84.7 deg | 75.6 deg | 74.4 deg | 79.0 deg | 69.4 deg | met |
+| bias_startup, reference current within 5% | at most 10 us | 1.11 us | 1.02 us | 0.88 us | 1.11 us | 1.02 us | 0.88 us | met |
+| core_conversion_error, the core's own configuration | within 2% FS | | | | 0.163% | -0.159% | 0.177% | met |
 | model_period, model_duty, sndr | | | | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | | | | not built |
 
 CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
-(below). The bias is not drawn, so its figures are equal in both columns. Rin and Rf were shortened by 8% so
-that the extracted period lands at 20.2 us, which leaves the schematic without layout at 18.6 us.
+(below). The bias is not drawn, so its figures are equal in both columns. The status is that of the extracted
+core, which is what is signed off. Rin and Rf are sized for the drawn core: the extracted period is 20.43 us,
+19.55 us when the metal4 over the MIM plates (below) is taken out of the extracted netlist (the convert deck of
+that run at tt and zero input, rerun by hand with those two capacitors deleted), and 18.84 us on the schematic
+without any layout, below the limit, as expected of a schematic that lacks the layout's parasitics.
 `signoff run signoff/nerasdm_core.toml` of the same day, the drawn core alone, ended SIGNOFF PASS: zero DRC errors
-in the kit's KLayout deck and in Magic's full rules, an LVS match, 68,671 um2, core_conversion_error met at every
+in the kit's KLayout deck and in Magic's full rules, an LVS match, 70,377 um2, core_conversion_error met at every
 corner, and its planted layout fault caught.
 
 The rows that are not built yet stand in `signoff/pending`, which `make test` prints at the end, together with
@@ -78,7 +81,7 @@ schematics in `cells/`, and a row that names a device the schematics lack stops 
 |---|---|
 | OTA input pair | four 8/3 units a side in two rows, ABBA over BAAB, a dummy at each row end |
 | OTA loads and output PMOS | the four 3/7 load units ABBA in the middle of one row, six output units on each side, dummies at the ends |
-| Rin and Rf | 16 segments of 57.83 um each, interleaved segment by segment, with a shorted dummy at each end |
+| Rin and Rf | 16 segments of 58.58 um each, interleaved segment by segment, with a shorted dummy at each end, and the nulling resistor after them |
 | Ra and Rb | 8 and 16 segments of 61.775 um, drawn Rb Ra Rb, with end dummies |
 | integrating capacitor | eight 24 um MIM units in a 4 by 2 array, top plates (X) joined above and bottom plates (Y) below |
 | Miller capacitor | one 30 um MIM unit between the resistors and the integrating capacitor |
@@ -91,11 +94,13 @@ cell that it writes a second time in one session. The picture above is made by
 `$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png` and is committed
 with that generator.
 
-Extraction adds about 442 fF between the integrator's plates, because Magic counts the top plate's metal4 over
-the bottom plate's metal3, and 17 to 34 fF of wiring on each of the Schmitt trigger's inner nets. The comparator
-delay at each threshold rose from about 80 to about 210 ns at tt, and the extracted period ran 8% long before Rin
-and Rf were retuned. At release the falling edge of the switches' disable net kicks X and Y down by 60 to 80 mV
-for a few nanoseconds (x_low_mv of the ramp bench). It recovers within 1 us and is part of every wake-up figure.
+Extraction adds about 437 fF between the integrator's plates and 82 fF across the Miller capacitor, because
+Magic counts the top plate's metal4 over the bottom plate's metal3, where the MIM top plate in fact shields them
+from each other. It adds 17 to 34 fF of wiring on each of the Schmitt trigger's inner nets. The comparator delay
+at each threshold rose from about 80 to about 210 ns at tt. Rin and Rf are centred between the signed-off netlist
+and the one without the plate overlap, so that the period holds either way. At release the falling edge of the
+switches' disable net kicks X and Y down by 60 to 80 mV for a few nanoseconds (x_low_mv of the ramp bench). It
+recovers within 1 us and is part of every wake-up figure.
 
 ## Corner mismatch and crossing runs
 
@@ -108,13 +113,12 @@ tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
 
 | Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|
-| slow_cold | -0.063% FS | 0.841% FS | -0.903% FS | 0.778% FS |
-| fast_hot | -0.002% FS | 0.791% FS | -0.793% FS | 0.789% FS |
+| slow_cold | -0.083% FS | 0.861% FS | -0.944% FS | 0.779% FS |
+| fast_hot | -0.023% FS | 0.815% FS | -0.838% FS | 0.792% FS |
 
 `make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow
 (`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner ...`). That
-configuration includes `signoff/nerasdm.toml` and adds four corners, each with VCM = VDD/2 and b = 0.6 V. The
-ramp figures come from a second run of the ramp bench alone, after its window was moved past the release kick.
+configuration includes `signoff/nerasdm.toml` and adds four corners, each with VCM = VDD/2 and b = 0.6 V.
 
 | Crossing | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -130,26 +134,26 @@ is the one reason that `make crossings` ends with an error status.
 
 | Figure | Bench | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_hot_high_passives |
 |---|---|---|---|---|---|
-| bias_startup (t_settle_us), at most 10 us | startup | 1.14 us | 0.98 us | 0.91 us | 1.09 us |
-| settling after the supply dip (t_settle_dip_us) | startup | 0.81 us | 0.32 us | 0.79 us | 0.51 us |
+| bias_startup (t_settle_us), at most 10 us | startup | 1.15 us | 0.98 us | 0.91 us | 1.09 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 0.81 us | 0.33 us | 0.79 us | 0.51 us |
 | RDY after PD release (t_rdy_us) | startup | 3.17 us | 1.79 us | 2.48 us | 2.78 us |
 | bias output current (ib_ua) | startup | 0.434 uA | 0.653 uA | 0.562 uA | 0.501 uA |
 | bias current in PD (i_pd_na) | startup | 0.064 nA | 0.321 nA | 0.047 nA | 0.349 nA |
-| integrator_phase_margin (pm_deg), at least 60 deg | loop | 78.2 deg | 69.3 deg | 63.7 deg | 83.5 deg |
-| crossover of that copy (ugf_mhz) | loop | 1.24 MHz | 1.63 MHz | 1.59 MHz | 1.26 MHz |
-| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | -0.35 mV | -0.60 mV | -0.70 mV | 0.33 mV |
-| effective R C (kappa_us) | ramp | 11.42 us | 7.62 us | 6.84 us | 12.76 us |
-| integrator supply (i_int_ua) | ramp | 4.08 uA | 6.25 uA | 4.79 uA | 5.07 uA |
-| lowest X less VCM after release (x_low_mv) | ramp | -63 mV | -57 mV | -79 mV | -63 mV |
+| integrator_phase_margin (pm_deg), at least 60 deg | loop | 78.8 deg | 70.4 deg | 65.1 deg | 82.5 deg |
+| crossover of that copy (ugf_mhz) | loop | 1.39 MHz | 1.77 MHz | 1.68 MHz | 1.50 MHz |
+| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | 0.38 mV | -0.64 mV | -0.76 mV | 0.36 mV |
+| effective R C (kappa_us) | ramp | 11.56 us | 7.71 us | 6.93 us | 12.92 us |
+| integrator supply (i_int_ua) | ramp | 4.09 uA | 6.27 uA | 4.82 uA | 5.08 uA |
+| kick of X at release (x_low_mv) | ramp | -63 mV | -58 mV | -82 mV | -63 mV |
 | hysteresis (delta_mv) | hysteresis | 311.5 mV | 308.7 mV | 309.1 mV | 311.6 mV |
 | comparator and driver delays (td_dn_ns, td_up_ns) | hysteresis | 241, 223 ns | 196, 180 ns | 216, 218 ns | 235, 199 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 10.7, 8.7 ns | 12.7, 10.6 ns | 19.1, 15.6 ns | 8.2, 6.8 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 10.7, 8.7 ns | 12.7, 10.6 ns | 19.1, 15.7 ns | 8.2, 6.8 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.21, 1.33 kOhm | 1.08, 1.41 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 | Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.59 uA | 2.34 uA | 1.93 uA | 1.92 uA |
 | current in PD (i_pd_na) | hysteresis | 1.24 nA | 1.59 nA | 1.15 nA | 1.55 nA |
-| period at zero input (period_us), period_typical binds at tt only | convert | 24.46 us | 16.40 us | 14.90 us | 27.19 us |
-| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.109, 0.021, 0.149% FS | -0.112, 0.048, 0.203% FS | -0.214, -0.024, 0.177% FS | -0.076, 0.030, 0.133% FS |
-| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 6, 7, 6 | 4, 3, 3 |
+| period at zero input (period_us), period_typical binds at tt only | convert | 24.74 us | 16.60 us | 15.07 us | 27.51 us |
+| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.109, 0.021, 0.148% FS | -0.111, 0.048, 0.202% FS | -0.212, -0.023, 0.178% FS | -0.076, 0.030, 0.133% FS |
+| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 7, 7, 6 | 3, 3, 3 |
 
 ## Using it
 
@@ -176,7 +180,7 @@ holds the drawn core with its DRC, LVS and one row of its own.
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | VIN | analog in | VCM - 0.3 V to VCM + 0.3 V | Rin to the virtual ground, opened in PD |
 | VCM | reference in | VDD/2 | mid-scale |
-| VREFP, VREFN | reference in | VCM + 0.6 V, VCM - 0.6 V | about 1.2 uA running, none in PD |
+| VREFP, VREFN | reference in | VCM + 0.6 V, VCM - 0.6 V | peak 0.6 V/Rf + 0.9 V/(Ra + Rb) while running, from the kit's resistor values 1.2 uA at tt and up to 1.5 uA with low resistors, none in PD |
 | PD | digital in | VDD logic | high: bias off, C shorted, Z parked, OUT low |
 | OUT | digital out | VDD logic | asynchronous, duty (1 + x/b)/2 |
 
@@ -187,8 +191,8 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 | Block | File | Content |
 |---|---|---|
 | bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm, 0.25 uA a branch), start-up injector gated by PD and a current detector, bias-ready output RDY, four 0.5 uA outputs of which two are spares for a second channel |
-| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with 65 kOhm nulling resistor |
-| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.94 MOhm in 16 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
+| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with 76 kOhm nulling resistor |
+| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.95 MOhm in 16 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
 | Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units of four segments each, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
 | driver | `nerasdm_driver.sp` | break-before-make gates from VREFP and VREFN to Z, Z park gate to VCM, OUT buffer held low in PD |
 | core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver, with YOTA joined to Y, drawn |
@@ -196,8 +200,7 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 The block benches give these figures on the extracted blocks. In each, the bias block is released through its
 PD input and its RDY enables the block, and every block drives its real next stage. They come from
-`signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-20, the
-ramp figures from the same command for the ramp bench alone after its window was moved past the release kick.
+`signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-20.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -205,12 +208,12 @@ ramp figures from the same command for the ramp bench alone after its window was
 | bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
 | RDY after PD release (t_rdy_us) | startup | 2.44 us | 3.60 us | 1.71 us |
 | settling after the supply dip (t_settle_dip_us) | startup | 0.60 us | 0.64 us | 0.29 us |
-| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 4.77 uA | 3.81 uA | 6.64 uA |
-| effective R C (kappa_us) | ramp | 9.40 us | 11.47 us | 7.60 us |
-| kick of X at release (x_low_mv) | ramp | -59 mV | -75 mV | -62 mV |
-| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.0 mV |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 4.78 uA | 3.82 uA | 6.65 uA |
+| effective R C (kappa_us) | ramp | 9.52 us | 11.62 us | 7.70 us |
+| kick of X at release (x_low_mv) | ramp | -59 mV | -77 mV | -62 mV |
+| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.1 mV |
 | delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 206, 220 ns | 261, 257 ns | 163, 200 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 11.6, 9.6 ns | 19.0, 15.6 ns | 8.2, 6.8 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 11.7, 9.6 ns | 19.0, 15.7 ns | 8.2, 6.8 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
 At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator
