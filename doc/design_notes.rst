@@ -37,8 +37,8 @@ Ringing read as a settling error
 RDY held through a supply dip
    In the startup bench's dip to 0.5 V with PD low, RDY stays at the supply, because the ready delay
    keeps 0.67 V and the first inverter cannot switch at 0.5 V. When the supply returns, RDY follows
-   it up to about 1.28 V for 0.5 us while the bias current is still zero, until the start-up
-   injector fires, resets the delay and drops RDY. RDY then rises again about 3 us later on a
+   it up to about 1.27 V for 0.6 us while the bias current is still zero, until the start-up
+   injector fires, resets the delay and drops RDY. RDY then rises again 2.5 us later on a
    settled bias (startup bench at tt, 2026-12-20). No change was made: below about 1.2 V nothing in
    the core works, and the core is held again before the loop can start. A supply monitor of the
    chip is the proper guard, and a second channel sharing the bias should be checked against it.
