@@ -69,8 +69,8 @@ Duty offset of -1.49 to 1.63% FS at tt
    The OTA's input offset counts twice in the duty, and weighting each device's threshold mismatch
    by its gm puts 1.5 mV of the 1.6 mV input sigma in the lvt loads. They match about three times
    worse per root area than the input pair and ran at gm/Id 15, weighted by gm_load/gm_pair = 0.64.
-   The loads are now pfet_01v8 of 6/7 at gm/Id 11 (weight 0.44) and the pair is 32/3, which gives
-   -0.58 to 0.72% FS.
+   The loads are now pfet_01v8 of 6/7 at gm/Id 11 (weight 0.44) and the pair is 32/3, which gave
+   -0.58 to 0.72% FS on the schematic, before the core was drawn.
 
 Phase margin of -2 degrees at fast_hot with 4/16 lvt loads
    Long lvt loads cut their weight to 0.24, but the output PMOS, built of the same units, then had

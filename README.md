@@ -94,9 +94,10 @@ cell that it writes a second time in one session. The picture above is made by
 `$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png` and is committed
 with that generator.
 
-Extraction adds about 437 fF between the integrator's plates and 82 fF across the Miller capacitor, because
-Magic counts the top plate's metal4 over the bottom plate's metal3, where the MIM top plate in fact shields them
-from each other. It adds 17 to 34 fF of wiring on each of the Schmitt trigger's inner nets. The comparator delay
+In the extracted netlist of the signoff run above, extraction adds 437 fF between the integrator's plates and
+82 fF across the Miller capacitor, because Magic counts the top plate's metal4 over the bottom plate's metal3,
+where the MIM top plate in fact shields them from each other. It adds 17 to 27 fF of wiring on each of the
+Schmitt trigger's inner nets. The comparator delay
 at each threshold rose from about 80 to about 210 ns at tt. Rin and Rf are centred between the signed-off netlist
 and the one without the plate overlap, so that the period holds either way. At release the falling edge of the
 switches' disable net kicks X and Y down by 60 to 80 mV for a few nanoseconds (x_low_mv of the ramp bench). It
