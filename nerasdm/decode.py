@@ -97,8 +97,9 @@ def decode_words(words, b, clock_period=CLOCK_PERIOD):
             raise DecodeError(f"{where}: count must lie in 1..{COUNT_LIMIT}", index, decoded)
         if word.saturated and word.count != COUNT_LIMIT:
             raise DecodeError(f"{where}: a saturated word holds {COUNT_LIMIT} counts", index, decoded)
-        if previous is not None and word.level == previous.level and not (previous.saturated or word.overrun):
-            raise DecodeError(f"{where}: level repeats with no saturation or overrun between", index, decoded)
+        # a partial word follows PD or reset, which may end with either level
+        if previous is not None and word.level == previous.level and not (previous.saturated or word.overrun or word.partial):
+            raise DecodeError(f"{where}: level repeats with no saturation, overrun or partial word between", index, decoded)
         previous = word
         start = elapsed
         elapsed += word.count * clock_period

@@ -155,6 +155,15 @@ def test_partial_word_drops_its_pair():
     assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [-0.3]
 
 
+
+def test_partial_word_may_repeat_the_level():
+    # PD in a low phase: the last full low, then the partial low that follows the release
+    words = [Word(1, 300), Word(0, 100), Word(0, 87, partial=True), Word(1, 100), Word(0, 300)]
+    assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [0.3, -0.3]
+    with pytest.raises(DecodeError, match="word 2 .*level repeats"):
+        decode_words([Word(1, 300), Word(0, 100), Word(0, 87), Word(1, 100), Word(0, 300)], 0.6)
+
+
 def test_saturation_drops_the_next_pair():
     words = [Word(1, 1023, saturated=True), Word(1, 500), Word(0, 100), Word(1, 100), Word(0, 300), Word(1, 200), Word(0, 200)]
     assert [round(sample.x, 6) for sample in decode_words(words, 0.6)] == [-0.3, 0.0]
