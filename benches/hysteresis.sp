@@ -60,6 +60,12 @@ Xload out 0 0 vdd_load vdd_load out_load sky130_fd_sc_hd__inv_1
 .meas tran y_up_mv FIND par('1000*(v(y)-v(vcm))') WHEN v(out)={vdd/2} FALL=1 TD=53u
 .meas tran delta_mv PARAM='(y_up_mv-y_dn_mv)/2'
 
+* thresholds where S crosses VCM, ahead of the comparator and driver delays
+.meas tran y_s_dn_mv FIND par('1000*(v(y)-v(vcm))') WHEN v(xschmitt.s)=v(vcm) FALL=1 TD=35u
+.meas tran y_s_up_mv FIND par('1000*(v(y)-v(vcm))') WHEN v(xschmitt.s)=v(vcm) RISE=1 TD=53u
+.meas tran delta_s_mv PARAM='(y_s_up_mv-y_s_dn_mv)/2'
+.meas tran centre_s_mv PARAM='(y_s_up_mv+y_s_dn_mv)/2'
+
 * delay from S crossing VCM to the Z edge
 .meas tran t_s_fall WHEN v(xschmitt.s)=v(vcm) FALL=1 TD=35u
 .meas tran t_z_fall WHEN v(z)=v(vcm) FALL=1 TD=35u
@@ -82,6 +88,8 @@ Xload out 0 0 vdd_load vdd_load out_load sky130_fd_sc_hd__inv_1
 .meas tran current_n FIND i(Vsensen) AT=23u
 .meas tran ron_p_kohm PARAM='abs(drop_p/current_p)/1000'
 .meas tran ron_n_kohm PARAM='abs(drop_n/current_n)/1000'
+.meas tran z_high FIND par('v(z)-v(vcm)') AT=41u
+.meas tran r_load_kohm PARAM='abs(z_high/current_p)/1000'
 
 * mean supply current over one Y cycle
 .meas tran i_vdd_avg AVG i(Vdd) FROM=17u TO=53u

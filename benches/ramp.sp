@@ -6,7 +6,8 @@
 * feed supplies and references
 VDD vdd 0 {vdd}
 VCMS vcms 0 {vcm}
-VREFP refp 0 {vcm+b}
+VREFP refp 0 PWL(0 {vcm+b} {t_reverse} {vcm+b} {t_reverse+2n} {vcm-b})
+.param t_reverse=1
 RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ refp z 1k
@@ -62,6 +63,27 @@ echo "ramp_v_per_us = $&slope"
 echo "kappa_us = $&kappa"
 echo "i_int_ua = $&current"
 echo "x_low_mv = $&lowest"
+
+* reverse Z at 8 us and take the OTA lag from where the two ramps meet
+* An integrator that followed at once would turn at the Z edge. The lines run through Y at 1.5 and
+* 0.5 us before the edge and 2 and 4 us after it, clear of the slewing just after the edge.
+alterparam t_reverse=8u
+reset
+echo "transient, Z reversed at 8 us"
+tran 5n 13u
+meas tran y_before1 find v(y) at=6.5u
+meas tran y_before2 find v(y) at=7.5u
+meas tran y_after1 find v(y) at=10u
+meas tran y_after2 find v(y) at=12u
+let middle = v(vcms)[0]
+meas tran t_z_edge when v(refp)=$&middle fall=1
+let slope_before = (y_before2 - y_before1)/1u
+let slope_after = (y_after2 - y_after1)/2u
+let t_meet = (y_after1 - y_before1 + slope_before*6.5u - slope_after*10u)/(slope_before - slope_after)
+let lag = (t_meet - t_z_edge)*1e9
+let ramp_after = slope_after*1e-6
+echo "ramp_up_v_per_us = $&ramp_after"
+echo "lag_ns = $&lag"
 .endc
 
 .end
