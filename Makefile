@@ -9,7 +9,7 @@ CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_pass
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all run test setup layout pytest signoff pending clean offset-corners crossings $(BENCHES)
+.PHONY: all run test setup layout flow pytest signoff pending clean offset-corners crossings $(BENCHES)
 
 all: run
 
@@ -39,6 +39,10 @@ $(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
 		test -s build/layout/$$block.gds || { echo "error: no $$block.gds"; exit 1; }; \
 	done
 	test -s build/layout/nerasdm_core.gds
+
+# Counting logic through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 # Python tests, then every sign-off configuration
 test: pytest signoff

@@ -236,3 +236,12 @@ Power-down current missed after a burst
    because the OTA's PMOS gates drift towards VDD through the off mirror and the current decays
    roughly as 1/t. The bench now enters PD from a running loop and averages 20 to 40 us after PD
    rose.
+
+Counting logic flow
+-------------------
+
+Flow check stopped on three drivers without parasitics
+   The first check of the routed nerasdm_tdc stopped because report_parasitic_annotation listed
+   clkload0 to clkload2 as unannotated drivers. These are dummy loads that the clock tree builder
+   adds to balance its branches. Their outputs drive no net, so 6_final.spef holds nothing for them.
+   The check now stops only at a driver whose net exists and has no parasitics.

@@ -1,7 +1,9 @@
-# Core layout picture
+# Layout picture
 #
-# Run with the Python that has the klayout module ($PYTHON_EXE), after make layout:
+# Run with the Python that has the klayout module ($PYTHON_EXE), after make layout or make flow:
 #   $PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png
+#   $PYTHON_EXE layout/plot_layout.py build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds \
+#       doc/nerasdm_tdc_layout.png 600
 
 import os
 import sys
@@ -10,6 +12,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 gds, png = sys.argv[1], sys.argv[2]
+height = int(sys.argv[3]) if len(sys.argv) > 3 else 900
 properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 # Show every level with the kit's colours
@@ -23,7 +26,6 @@ view.zoom_fit()
 
 # Keep the picture small; it is committed
 box = view.active_cellview().cell.dbbox()
-height = 900
 width = int(height * box.width() / box.height()) + 40
 view.save_image(png, width, height)
 print(f"wrote {png}: {width} x {height} px, core {box.width():.1f} x {box.height():.1f} um")

@@ -50,7 +50,8 @@ and fast_hot is ff, 1.98 V, 85 C with low ones.
 | bias_startup, reference current within 5% | at most 10 us | 1.11 us | 1.02 us | 0.88 us | 1.11 us | 1.02 us | 0.88 us | met |
 | core_conversion_error, the core's own configuration | within 2% FS | | | | 0.163% | -0.159% | 0.177% | met |
 | model_period, model_duty, sndr | | | | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | | | | not built |
+| logic_bench, logic_reset | | | | | | | | not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | | | met in `signoff sim` of the flow bench (Counting logic flow) |
 
 CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
 (below). The bias is not drawn, so its figures are equal in both columns. The status is that of the extracted
@@ -165,6 +166,7 @@ signed off. A run that ends SIGNOFF OPEN has met everything except the items of 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core and its three blocks into `build/layout/*.gds` |
+| `make flow` | Takes the counting logic through the stock OpenROAD flow in `build/flow` and prints its violations and slack |
 | `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
 | `make test` | Installs the Python packages, runs the Python tests, draws the core, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis) |
@@ -261,11 +263,75 @@ positive are refused the same way, and the command prints one `error:` line and 
 
 ## Counting logic
 
-The counting logic, `nerasdm_tdc`, is not built yet. It will synchronize OUT with two flops, count each half-period
-at 20 MHz in 10 bits into a capture register and then a double-buffered output register with a valid flag that
-ack clears, and mark the first word after reset or PD partial. At 1023 counts it emits a saturated word with the
+The counting logic, `nerasdm_tdc` (`rtl/nerasdm_tdc.sv`), has no self-checking bench or reset test yet. It
+synchronizes OUT with two flops, counts each half-period at 20 MHz in 10 bits into a capture register and then a
+double-buffered output register with a valid flag that ack clears, and marks the first word after reset or PD
+partial. At 1023 counts it emits a saturated word with the
 present level and restarts. When a word is lost because the reader stalled, overrun must be stored with the word
 that replaces it, so that the decoder knows that words are missing before that word.
+
+## Counting logic flow
+
+![Routed nerasdm_tdc](doc/nerasdm_tdc_layout.png)
+
+`make flow` runs `flow/run.sh`, which takes `nerasdm_tdc` through the stock OpenROAD-flow-scripts flow of
+`$FLOW_HOME` on sky130hd and then checks the routed block. Its work folders are `build/flow`, or `$SIGNOFF_DIR`
+when signoff runs the script as the command bench `flow`. It needs only the installed tools, `$FLOW_HOME` and
+`$PDK_ROOT`, and uses two cores unless `NUM_CORES` says otherwise. The design's settings are in `flow/config.mk`
+and its constraints in `flow/constraint.sdc`.
+
+Yosys reads the RTL through its built-in slang frontend (`SYNTH_HDL_FRONTEND = slang`), which covers the
+SystemVerilog that the RTL uses, packed structs included. The flow repairs timing at two Liberty corners at once
+(`CORNERS = slow fast`) with a hold margin of 0.1 ns. The timing repair after clock tree synthesis runs in
+`flow/post_cts.tcl` (with `SKIP_CTS_REPAIR_TIMING = 1`), after the SDC is read again with the tree built, so that
+it sees propagated clocks. The detailed router's seed is fixed (`OR_SEED = 7`).
+
+| Corner | Liberty of sky130_fd_sc_hd | Why |
+|---|---|---|
+| slow | `ss_n40C_1v60` | less setup slack on this block than `ss_100C_1v60`, at 1.60 V, below the specification's 1.62 V |
+| fast | `ff_n40C_1v95` | less hold slack on this block than `ff_100C_1v95` |
+
+Note that the kit has no view above 1.95 V, so the fast corner stops 30 mV short of the specification's 1.98 V
+and the hold figure does not cover that last step.
+
+| Port | Constraint |
+|---|---|
+| clk | 50 ns, uncertainty 0.5 ns for setup and 0.1 ns for hold, propagated once the tree exists |
+| ack | input delay 15 ns (30% of the period) late, 0 early |
+| rst_n | input delay 15 ns late, 0 early, so that recovery and removal are timed at the release |
+| asdm, pd | asynchronous, at most 5 ns from the pin to the first synchronizer flop, no hold check |
+| level, count, partial, saturated, valid, overrun | output delay 15 ns late, 0 early, 10 fF load |
+| every input | driven by sky130_fd_sc_hd__buf_2 |
+
+rst_n is asserted asynchronously, but its release is timed as a clocked input, so it must come from a reset
+synchronizer on clk. A 5% derate (0.95 early, 1.05 late) on cells and nets is part of the SDC and applies at both
+corners, in the flow and in the figures.
+
+After the flow, `flow/report.tcl` loads `6_final.odb` with both corners, the SDC and the flow's extracted
+parasitics (`6_final.spef`, from OpenRCX with the platform's one rule set) and prints the figures below. It stops
+with an error when the detailed router's report (`5_route_drc.rpt`) or its log's final count is missing or the two
+disagree, when `check_setup` finds an unconstrained path, or when a net lacks parasitics. These figures come from
+`make flow` and from `signoff sim signoff/nerasdm.toml flow` on 2026-12-20, which gave the same numbers. signoff
+labels that run tt, and the script times its own two corners. Each run took 2 to 2.5 minutes on 2 cores.
+
+| Figure | Printed as | Value | Limit |
+|---|---|---|---|
+| routing DRC violations after detailed routing | route_violations | 0 | |
+| antenna violations (`check_antennas`) | antenna_violations | 0 | |
+| sum of the two | violations | 0 | at most 0 |
+| setup slack at slow, recovery included | setup_slack_slow_ns | 4.266 ns | |
+| setup slack at fast, recovery included | setup_slack_fast_ns | 4.808 ns | |
+| worst setup slack | setup_slack_ns | 4.266 ns | at least 0 |
+| hold slack at slow, removal included | hold_slack_slow_ns | 0.576 ns | |
+| hold slack at fast, removal included | hold_slack_fast_ns | 0.101 ns | |
+| worst hold slack | hold_slack_ns | 0.101 ns | at least 0 |
+
+The worst setup slack is that of the 5 ns bound on asdm and pd. Paths on clk have 30.8 ns of setup slack at the
+slow corner. The worst hold slack is the synchronizer's direct path from the first to the second flop at the fast
+corner. The block is 80.06 um square with 47 flops, and the flow added 4 hold buffers. Only the router's DRC and
+the antenna check judge the layout. No full DRC deck or LVS is run on it, because the flow's `make lvs` fails as
+installed. The picture above is made by `$PYTHON_EXE layout/plot_layout.py
+build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds doc/nerasdm_tdc_layout.png 600` after `make flow`.
 
 ## Faults
 
