@@ -32,7 +32,7 @@ module nerasdm_va(VDD, VSS, VIN, VCM, VREFP, VREFN, PD, OUT);
     parameter real t_ready = 2e-6 from (0:inf);      // PD release to RDY
     parameter real tau_pd = 10e-9 from (0:inf);
 
-    real supply, run, enable, x, u, fold, headroom, rising, tau_delay, select, out_level;
+    real supply, run, enable, x, u, fold, headroom, rising, rate, select, out_level;
 
     analog begin
         supply = V(VDD, VSS);
@@ -60,10 +60,11 @@ module nerasdm_va(VDD, VSS, VIN, VCM, VREFP, VREFN, PD, OUT);
 
         // comparator and driver delay, one lag for each direction
         // A lag crosses its midpoint ln 2 time constants after a step.
+        // The rate, not the time constant, is blended, so that the stored charge stays linear.
         rising = 0.5 * (1 + tanh((V(decision) - V(delayed)) / 0.05));
-        tau_delay = (rising * t_down + (1 - rising) * t_up) / ln(2);
-        I(delayed) <+ tau_delay * ddt(V(delayed));
-        I(delayed) <+ V(delayed) - V(decision);
+        rate = ln(2) * (rising / t_down + (1 - rising) / t_up);
+        I(delayed) <+ 1e-9 * ddt(V(delayed));
+        I(delayed) <+ 1e-9 * rate * (V(delayed) - V(decision));
 
         // driver: OUT high selects VREFN, OUT low VREFP, PD parks Z at VCM
         select = 0.5 * (1 + tanh(20 * V(delayed)));
