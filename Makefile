@@ -4,12 +4,12 @@ CONFIG := signoff/nerasdm.toml
 CROSSINGS := signoff/crossings/nerasdm_crossings.toml
 CORNER ?= tt
 JOBS ?= 3
-BENCHES := convert wake linearity active powerdown offset loop startup ramp hysteresis
+BENCHES := convert wake linearity active powerdown offset loop startup ramp hysteresis model sndr logic reset
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all run test setup layout flow pytest signoff pending clean offset-corners crossings $(BENCHES)
+.PHONY: all run test setup layout osdi flow pytest signoff pending clean offset-corners crossings $(BENCHES)
 
 all: run
 
@@ -40,6 +40,15 @@ $(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
 	done
 	test -s build/layout/nerasdm_core.gds
 
+# Verilog-A model, compiled for ngspice's OSDI
+MODEL := build/model/nerasdm.osdi
+
+osdi: $(MODEL)
+
+$(MODEL): model/nerasdm.va
+	mkdir -p build/model
+	openvaf model/nerasdm.va -o $(MODEL)
+
 # Counting logic through the stock OpenROAD flow, in build/flow
 flow:
 	flow/run.sh
@@ -50,7 +59,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout osdi
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -62,7 +71,7 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 # One bench at one corner, e.g. make wake CORNER=slow_cold
-$(BENCHES): setup layout
+$(BENCHES): setup layout osdi
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Offset mismatch run at the slow and fast corners, which CI leaves out

@@ -22,6 +22,7 @@ module nerasdm_va(VDD, VSS, VIN, VCM, VREFP, VREFN, PD, OUT);
     parameter real t_down = 200e-9 from [1e-12:inf); // threshold to Z falling
     parameter real gain = 3 from (1:inf);            // regeneration of the decision state
     parameter real tau_decision = 0.1e-9 from (0:inf);
+    parameter real edge_step = 5e-9 from (0:inf);      // largest step near an edge
 
     // driver
     parameter real r_on_p = 2e3 from (0:inf);
@@ -55,6 +56,11 @@ module nerasdm_va(VDD, VSS, VIN, VCM, VREFP, VREFN, PD, OUT);
         headroom = sqrt(1 - 1 / gain);
         fold = headroom - atanh(headroom) / gain;
         u = (V(y) - y_offset) / delta;
+        // Bound the step near the threshold ahead and until the delayed decision has crossed, so
+        // that edges do not move with the simulator's step.
+        if (abs(V(decision) * u - 1) < 0.03 || abs(V(decision)) < 0.9 || V(decision) * V(delayed) < 0 || abs(V(delayed)) < 0.3)
+            $bound_step(edge_step);
+
         I(decision) <+ tau_decision * ddt(V(decision));
         I(decision) <+ V(decision) - (enable * tanh(gain * (V(decision) - fold * u)) - (1 - enable));
 
