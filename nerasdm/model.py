@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import measure
+from .decode import DecodeError
 from .measure import MeasureError, duty, settled
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,8 +169,48 @@ def loop_figures(run, prefix, vdd, b):
     return result
 
 
+def fitted(run, header, netlist):
+    """Model parameters from the ramp and hysteresis benches at this corner, each printed."""
+    figures = {}
+    for bench in ("ramp", "hysteresis"):
+        deck = write_deck(run, bench, inline(f"{bench}.sp", BENCHES, netlist), header, netlist)
+        figures[bench] = simulate(run, deck)
+    values = fit(figures)
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return values
+
+
+def figures_on_model(run, vdd, b, header, netlist):
+    """The macro's own convert, wake and linearity benches, run on the fitted model."""
+    values = fitted(run, header, netlist)
+    for bench in ("convert", "wake", "linearity"):
+        body = swap_in_model(inline(f"{bench}.sp", BENCHES, netlist), values)
+        simulate(run, write_deck(run, bench, body, header, netlist))
+        getattr(measure, bench)(run, vdd, b)
+
+
+def compare(run, vdd, b, header, netlist):
+    """Period at zero input and duty at plus and minus 0.5b, model less transistors."""
+    values = fitted(run, header, netlist)
+    body = inline("model.sp", BENCHES, netlist)
+    simulate(run, write_deck(run, "transistors", body, header, netlist))
+    simulate(run, write_deck(run, "model", swap_in_model(body, values), header, netlist))
+    transistors = loop_figures(run, "model", vdd, b)
+    model = loop_figures(run, "va", vdd, b)
+
+    print(f"period_transistors_us = {1e6 * transistors['period']:.5f}")
+    print(f"period_model_us = {1e6 * model['period']:.5f}")
+    print(f"t_err_pct = {100 * (model['period'] - transistors['period']) / transistors['period']:.4f}")
+    for name in ("plus", "minus"):
+        print(f"duty_{name}_transistors = {transistors[name]:.6f}")
+        print(f"duty_{name}_model = {model[name]:.6f}")
+        print(f"duty_err_pct_fs = {100 * (model[name] - transistors[name]) / DUTY_SPAN:.4f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nerasdm.model", description="Fit the model to block benches and compare it with the transistors.")
+    parser = argparse.ArgumentParser(prog="python3 -m nerasdm.model", description="Fit the model to block benches, then compare it with the transistors or run the macro's benches on it.")
+    parser.add_argument("task", nargs="?", choices=("compare", "figures"), default="compare")
     parser.add_argument("--osdi", default=str(ROOT / "build/model/nerasdm.osdi"),
                         help="compiled model, which signoff's [spice] osdi loads (checked here only for its presence)")
     args = parser.parse_args(argv)
@@ -181,37 +223,13 @@ def main(argv=None):
     osdi = Path(args.osdi)
     try:
         if not osdi.is_file():
-            raise ModelError(f"{osdi}: no compiled model (make model)")
+            raise ModelError(f"{osdi}: no compiled model (make osdi)")
         (run / "kit_cells.spice").write_text(kit_cells(os.environ.get("PDK_ROOT", "/opt/pdk")))
         header, netlist = environment["HEADER"], environment["NETLIST"]
-
-        # measure the blocks
-        figures = {}
-        for bench in ("ramp", "hysteresis"):
-            deck = write_deck(run, bench, inline(f"{bench}.sp", BENCHES, netlist), header, netlist)
-            figures[bench] = simulate(run, deck)
-        values = fit(figures)
-        for name, value in values.items():
-            print(f"{name} = {value:.6g}")
-
-        # simulate transistors and model on one bench
-        body = inline("model.sp", BENCHES, netlist)
-        simulate(run, write_deck(run, "transistors", body, header, netlist))
-        simulate(run, write_deck(run, "model", swap_in_model(body, values), header, netlist))
-        transistors = loop_figures(run, "model", vdd, b)
-        model = loop_figures(run, "va", vdd, b)
-    except (ModelError, MeasureError, OSError) as error:
+        (compare if args.task == "compare" else figures_on_model)(run, vdd, b, header, netlist)
+    except (ModelError, MeasureError, DecodeError, OSError) as error:
         print(f"error: {error}")
         return 1
-
-    # compare
-    print(f"period_transistors_us = {1e6 * transistors['period']:.5f}")
-    print(f"period_model_us = {1e6 * model['period']:.5f}")
-    print(f"t_err_pct = {100 * (model['period'] - transistors['period']) / transistors['period']:.4f}")
-    for name in ("plus", "minus"):
-        print(f"duty_{name}_transistors = {transistors[name]:.6f}")
-        print(f"duty_{name}_model = {model[name]:.6f}")
-        print(f"duty_err_pct_fs = {100 * (model[name] - transistors[name]) / DUTY_SPAN:.4f}")
     return 0
 
 
