@@ -100,6 +100,13 @@ while n < 4
   meas ac phc find tph at=$&fc
   let margin = 180 + phc
 
+  * keep the unloaded copy's loop gain for the datasheet
+  if n = 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_gain.txt tdb tph
+  end
+
   * A failed measure keeps the old value, so a copy without a crossing is given zero margin.
   if fc < 1
     echo "copy $&n: no unity-gain crossing"
