@@ -186,8 +186,8 @@ def wake(folder, vdd, b):
     print(f"t_wake_us = {1e6 * worst:.4f}")
 
 
-def linearity(folder, vdd, b):
-    """Largest distance of the duty cycle from its least-squares line, in percent of the fitted span."""
+def linearity_points(folder, vdd, b):
+    """The settled duty cycle at each input step, and the least-squares line through them."""
     trace = read_trace(folder / "linearity.txt")
     for column in ("v(vin_source)", "v(vcm_source)"):
         if column not in trace:
@@ -213,6 +213,13 @@ def linearity(folder, vdd, b):
     span = slope * b
     if span <= 0:
         raise MeasureError(f"linearity: the duty cycle falls with the input (slope {slope:.4g}/V)")
+    return points, slope, intercept
+
+
+def linearity(folder, vdd, b):
+    """Largest distance of the duty cycle from its least-squares line, in percent of the fitted span."""
+    points, slope, intercept = linearity_points(folder, vdd, b)
+    span = slope * b
     worst = max(abs(value - (slope * x + intercept)) for x, value in points)
     for x, value in points:
         print(f"duty_at_{1e3 * x:+.0f}mv = {value:.6f}".replace("+", "p").replace("-", "m"))
