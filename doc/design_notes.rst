@@ -245,3 +245,52 @@ Flow check stopped on three drivers without parasitics
    clkload0 to clkload2 as unannotated drivers. These are dummy loads that the clock tree builder
    adds to balance its branches. Their outputs drive no net, so 6_final.spef holds nothing for them.
    The check now stops only at a driver whose net exists and has no parasitics.
+
+Model
+-----
+
+The entries below were met while the Verilog-A model and its benches were built, at tt unless
+named, on 2026-12-20.
+
+Threshold read at OUT instead of at S
+   The hysteresis bench's delta_mv is read where OUT switches, so it holds the Y slope times the
+   comparator and driver delay (310.2 mV at tt). A model that takes it and then adds the delays
+   counts them twice. The bench now also reads Y where S crosses VCM (delta_s_mv, 300.1 mV), and
+   the model takes that threshold with the delays after it.
+
+Operating point of the model singular with PD low
+   An ideal integrator has no DC solution, and ngspice reported a singular matrix at the model's Y
+   and Z in a deck that starts with PD low. The model now has the OTA's finite gain (a0, 80 dB) as
+   a leak on Y.
+
+Model run that did not finish
+   With signoff's reltol of 1e-4 the first model run spent more than ten minutes on 200 us. The
+   comparator delay was a lag whose time constant switched with the direction of the edge, so the
+   charge of the lag was nonlinear in its own state. The rate is now blended and the charge is
+   linear, and the same run takes about a second.
+
+Edges that moved with the time step
+   Between maximum steps of 100 ns and 10 ns, each half-period of the model moved by 30 to 50 ns,
+   because the simulator stepped over the fold of the regenerative state and over the delay's
+   midpoint. The model now bounds the step to 5 ns while Y is within 3% of the threshold ahead,
+   while the decision moves and until the delayed decision has crossed. The two steps then agree
+   within 0.1 us over 2 ms, and the period at tt moved from 20.35 to 20.44 us against the
+   transistors' 20.43 us.
+
+Ramp bench's reversal measure failed after reset
+   The ramp bench's second run, which reverses Z to time the OTA lag, measured the Z edge against
+   a level computed before ``reset``. The vector belonged to the first run's plot and was gone. The
+   level is now computed again in the second run.
+
+SNDR that moved by 5 dB with the time step
+   With one phase of the counting clock, the SNDR of a 64-sample record moved from 56.5 to 61.6 dB
+   when the step was halved, and by 1.8 dB (one standard deviation) when the clock was moved in
+   5 ns steps on one record. The 50 ns counting dominates the noise, and its pattern depends on
+   where each edge falls between clock edges. The sndr bench now averages the signal and noise
+   powers over 20 clock phases, as an asynchronous clock would, and the two steps then agree
+   within 0.5 dB at every corner.
+
+Decoder refused a partial word of the same level
+   The logic bench found that after PD or reset the first word, which is partial, can have the
+   level of the last word before it, and the decoder refused it as a repeated level. The decoder
+   now accepts a repeated level on a partial word.
