@@ -8,6 +8,8 @@ BENCHES := convert wake linearity active powerdown offset loop startup ramp hyst
 CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_passives,fast_hot_high_passives
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 .PHONY: all run test setup layout osdi flow pytest signoff pending clean offset-corners crossings $(BENCHES)
 
