@@ -9,7 +9,7 @@ CROSSING_CORNERS := slow_cold_high_supply,fast_hot_low_supply,slow_cold_low_pass
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all run test setup layout pytest signoff pending clean offset-corners crossings $(BENCHES)
+.PHONY: all run test setup layout cosim pytest signoff pending clean offset-corners crossings $(BENCHES)
 
 all: run
 
@@ -18,7 +18,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Whole converter at the typical corner: period, duty and decoded input
-run: setup
+run: setup cosim
 	signoff sim $(CONFIG) convert --corner tt
 
 # Core layout from its script, in build/layout
@@ -40,13 +40,22 @@ $(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
 	done
 	test -s build/layout/nerasdm_core.gds
 
+# Counting logic and its bench readers for the convert bench's co-simulation, in build/cosim
+COSIM := build/cosim/convert_readers.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/nerasdm_tdc.sv benches/convert_reader.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s convert_readers -o $@ $^
+
 # Python tests, then every sign-off configuration
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout cosim
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -58,7 +67,7 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 # One bench at one corner, e.g. make wake CORNER=slow_cold
-$(BENCHES): setup layout
+$(BENCHES): setup layout cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Offset mismatch run at the slow and fast corners, which CI leaves out
@@ -66,7 +75,7 @@ offset-corners: setup layout
 	signoff sim $(CONFIG) offset --samples 30 --corner slow_cold,fast_hot -j $(JOBS) --out build/offset-corners
 
 # Shortest bench of each block at the crossings of supply, temperature and passives
-crossings: setup layout
+crossings: setup layout cosim
 	signoff sim $(CROSSINGS) startup loop ramp hysteresis convert --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 clean:

@@ -236,3 +236,31 @@ Power-down current missed after a burst
    because the OTA's PMOS gates drift towards VDD through the off mirror and the current decays
    roughly as 1/t. The bench now enters PD from a running loop and averages 20 to 40 us after PD
    rose.
+
+Counting clock in the converter's transient
+   With a 20 MHz pulse clock of 3 ns edges driving a kit inverter through 1 kOhm in the same
+   circuit, the zero-input run of the convert deck took 101,745 time points and 334 s at tt, where
+   it takes 4,990 points and 14.7 s without the clock (the deck run by hand with ngspice). Every
+   clock edge is a breakpoint of the whole converter's matrix. A sine-driven inverter, which sets
+   no breakpoints, still took 3.6 times as long over the first 20 us. The counting logic now runs after the three converter runs
+   in a small circuit of its own that replays the recorded PD and OUT, with its own clock of 3 ns
+   edges through 1 kOhm into 50 fF. Nothing in the bench drives the converter from the counting
+   side, so the converter's waveforms are the same either way.
+
+Kit parameters undefined under .if
+   The first counting deck chose between the converter and the counting circuit with .if and
+   alterparam. With any .if in the deck, even .if (1), ngspice reported the kit's rrdl undefined
+   where the resistor models use it, ahead of the corner file that defines it. The counting circuit
+   is now a netlist of its own, loaded with source after the converter runs, and needs no kit model.
+
+Second Icarus run in one ngspice process
+   After a reset, a second d_cosim run printed 'This VVP simulation has already run and can not be
+   reused', took no inputs and made no words, and two d_cosim instances in one circuit crashed
+   ngspice. The three inputs are now three channels of one Verilog top module in one d_cosim
+   instance, counted in one transient.
+
+Replay stopped at 162 us
+   The counting transient of the core's own configuration failed with 'Timestep too small' at
+   162 us, where the zero-input replay ends, because filesource reads past the end of its data. It
+   had also warned about the header line of each wrdata file. The replay files are now written
+   without the header, and each holds its last values to 1 ms.

@@ -3,10 +3,11 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-from .decode import DecodeError, Edge, decode_edges
+from .decode import CLOCK_PERIOD, DecodeError, Edge, Word, decode_edges, decode_words
 
 # Run lengths and windows, shared with the decks
 CONVERT_INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
@@ -19,16 +20,24 @@ WAKE_TOLERANCE = 0.02
 WAKE_LIMIT = 50e-6
 SETTLED_PAIRS = 3
 
+# Signals of one counter channel in its word file, each named SIGNAL_CHANNEL
+WORD_SIGNALS = ("ack", "valid", "level", "partial", "saturated", "overrun") + tuple(f"count{bit}" for bit in range(10))
+
+# The reader raises ack four clock cycles after the edge of OUT that ends a word: two in the
+# synchronizer, one each in the capture and output registers. That holds while the output register
+# is free when the word is captured, as it is with words microseconds apart.
+READ_LATENCY = 4
+VCD_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+
 
 class MeasureError(RuntimeError):
     pass
 
 
-def read_trace(path):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_text(path, missing):
     path = Path(path)
     if not path.is_file():
-        raise MeasureError(f"{path}: no such waveform (did the simulation run?)")
+        raise MeasureError(f"{path}: {missing}")
     try:
         text = path.read_bytes().decode("utf-8")
     except OSError as error:
@@ -37,7 +46,12 @@ def read_trace(path):
         raise MeasureError(f"{path}: not a text file") from None
     if "\0" in text:
         raise MeasureError(f"{path}: not a text file")
-    lines = text.split("\n")
+    return text
+
+
+def read_trace(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = read_text(path, "no such waveform (did the simulation run?)").split("\n")
     names = lines[0].split()
     if len(names) < 2:
         raise MeasureError(f"{path}: the first line names no vectors")
@@ -61,6 +75,83 @@ def read_trace(path):
     if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
         raise MeasureError(f"{path}: time does not advance")
     return {name.lower(): column for name, column in zip(names, columns)}
+
+
+def read_word_trace(path, channel):
+    """Words of one counter channel from an eprvcd file, each with the time at which ack rose.
+
+    The reader raises ack for one cycle a word while the word is held, so a rising ack is one
+    word taken. Every signal of the channel must be present and known whenever a word is taken.
+    """
+    text = read_text(path, "no such word file (did the counting logic run?)")
+    header, found, body = text.partition("$enddefinitions")
+    if not found:
+        raise MeasureError(f"{path}: no $enddefinitions, so not a VCD file")
+    scale = re.search(r"\$timescale\s+(1|10|100)\s*(s|ms|us|ns|ps|fs)\s+\$end", header)
+    if not scale:
+        raise MeasureError(f"{path}: no $timescale")
+    tick = int(scale.group(1)) * VCD_UNITS[scale.group(2)]
+    codes = {name: code for code, name in re.findall(r"\$var\s+\S+\s+1\s+(\S+)\s+(\S+)\s+\$end", header)}
+    missing = [signal for signal in WORD_SIGNALS if f"{signal}_{channel}" not in codes]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(f'{signal}_{channel}' for signal in missing)}")
+    signals = {codes[f"{signal}_{channel}"]: signal for signal in WORD_SIGNALS}
+
+    # replay the changes from the dumped values on, taking a word at each rising ack
+    values, taken, time, acked = {}, [], None, None
+
+    def settle():
+        nonlocal acked
+        if time is not None and values.get("ack") == "1" and acked == "0":
+            word = [values.get(signal) for signal in ("valid", "level", "partial", "saturated", "overrun")]
+            bits = [values.get(f"count{bit}") for bit in range(10)]
+            if any(value not in ("0", "1") for value in word + bits):
+                raise MeasureError(f"{path}: a word with unknown bits was taken at {time * tick:.9g} s")
+            if word[0] != "1":
+                raise MeasureError(f"{path}: ack rose at {time * tick:.9g} s while valid was low")
+            count = sum(1 << bit for bit, value in enumerate(bits) if value == "1")
+            taken.append((Word(int(word[1]), count, *(value == "1" for value in word[2:])), time * tick))
+        acked = values.get("ack")
+
+    offset = header.count("\n") + 1
+    for number, line in enumerate(body.split("\n")[1:], offset + 1):
+        line = line.strip()
+        if not line or line in ("$dumpvars", "$end"):
+            continue
+        if line.startswith("#") and line[1:].isdigit():
+            settle()
+            if time is not None and int(line[1:]) < time:
+                raise MeasureError(f"{path}:{number}: time goes back")
+            time = int(line[1:])
+        elif len(line) > 1 and line[0] in "01xz" and line[1:] in signals:
+            values[signals[line[1:]]] = line[0]
+        else:
+            raise MeasureError(f"{path}:{number}: '{line[:60]}' is not a change of a {channel} word signal")
+    settle()
+    return taken
+
+
+def counted_pairs(path, channel, start, stop, b):
+    """Word pairs of a channel that begin at or after start and end by stop.
+
+    decode_words times its samples from the start of the first word. Each word's own start on
+    the simulation's time axis comes from its ack, less the read latency and its count.
+    """
+    taken = read_word_trace(path, channel)
+    starts, elapsed = {}, 0
+    for word, time in taken:
+        starts[elapsed] = time - (READ_LATENCY + word.count) * CLOCK_PERIOD
+        elapsed += word.count
+    try:
+        samples = decode_words([word for word, _ in taken], b)
+    except DecodeError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    found = []
+    for sample in samples:
+        begin = starts[round((sample.time - (sample.high + sample.low) / 2) / CLOCK_PERIOD)]
+        if begin >= start and begin + sample.high + sample.low <= stop:
+            found.append(sample)
+    return found
 
 
 def crossings(times, values, threshold):
@@ -119,30 +210,49 @@ def line_fit(points):
 
 # Benches
 
-def settled(folder, name, vdd, b):
-    """The pulse pairs of a waveform file that begin the wake-up limit or later after PD release."""
-    trace = read_trace(folder / f"{name}.txt")
+def window(trace, vdd, name):
+    """From the wake-up limit after the one PD release of a run to the end of the run."""
     release = [edge.time for edge in power_down_edges(trace, vdd, name, 1) if not edge.rising][0]
-    samples = pairs_between(output_edges(trace, vdd), release + WAKE_LIMIT, trace["time"][-1], b)
+    return release + WAKE_LIMIT, trace["time"][-1]
+
+
+def enough(samples, name, kind="pulse"):
     if len(samples) < SETTLED_PAIRS:
-        raise MeasureError(f"{name}: {len(samples)} settled pulse pairs from {WAKE_LIMIT * 1e6:g} us after "
+        raise MeasureError(f"{name}: {len(samples)} settled {kind} pairs from {WAKE_LIMIT * 1e6:g} us after "
                            f"PD release, {SETTLED_PAIRS} needed")
     return samples
 
 
+def settled(folder, name, vdd, b):
+    """The pulse pairs of a waveform file that begin the wake-up limit or later after PD release."""
+    trace = read_trace(folder / f"{name}.txt")
+    return enough(pairs_between(output_edges(trace, vdd), *window(trace, vdd, name), b), name)
+
+
 def convert(folder, vdd, b):
-    """Period at zero input and decoded error at each input, from settled pairs."""
+    """Period at zero input and decoded error at each input, from settled pairs of edges and of words.
+
+    The word figure carries the counter's 50 ns quantization, so it is printed beside the edge
+    figure and no row binds it.
+    """
     for name, share in CONVERT_INPUTS.items():
-        samples = settled(folder, f"convert_{name}", vdd, b)
+        trace = read_trace(folder / f"convert_{name}.txt")
+        start, stop = window(trace, vdd, f"convert_{name}")
+        samples = enough(pairs_between(output_edges(trace, vdd), start, stop, b), f"convert_{name}")
         decoded = sum(sample.x for sample in samples) / len(samples)
-        error = 100 * (decoded - share * b) / b
         print(f"pairs_{name} = {len(samples)}")
         print(f"duty_{name} = {duty(samples):.6f}")
         print(f"x_{name}_mv = {1e3 * decoded:.4f}")
-        print(f"err_pct_fs = {error:.5f}")
+        print(f"err_pct_fs = {100 * (decoded - share * b) / b:.5f}")
         if name == "zero":
             period = sum(sample.high + sample.low for sample in samples) / len(samples)
             print(f"period_us = {1e6 * period:.5f}")
+
+        # same window on the counted words
+        words = enough(counted_pairs(folder / f"convert_{name}_words.vcd", name, start, stop, b), f"convert_{name}", "word")
+        decoded = sum(sample.x for sample in words) / len(words)
+        print(f"word_pairs_{name} = {len(words)}")
+        print(f"err_word_pct_fs = {100 * (decoded - share * b) / b:.5f}")
 
 
 def wake(folder, vdd, b):

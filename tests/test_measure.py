@@ -8,10 +8,12 @@ from pathlib import Path
 import pytest
 
 from nerasdm import measure
+from nerasdm.decode import CLOCK_PERIOD, Word
 
 VDD, B = 1.8, 0.6
 KAPPA, DELTA = 10e-6, 0.3
 EDGE = 2e-9
+CASES = Path(__file__).parent / "cases"
 
 
 def widths(x):
@@ -60,6 +62,29 @@ def run(path, pairs, start, pd_toggles=(0.5e-6,)):
     write(path, {"v(pd)": pd, "v(out)": levels(0.0, out, end)})
 
 
+def counted(pairs, start, release):
+    """Words that the counter makes of the given pairs from start, running from release, with the time each ends."""
+    toggles = pulses(pairs, start)
+    ends = [release + CLOCK_PERIOD * round((time - release) / CLOCK_PERIOD) for time in toggles]
+    counts = [round((later - earlier) / CLOCK_PERIOD) for earlier, later in zip([release] + ends, ends)]
+    return [Word(index % 2, count, index == 0) for index, count in enumerate(counts)], ends
+
+
+def write_words(path, channel, words, ends):
+    """An eprvcd file of one channel in which each word is held a cycle before ack takes it."""
+    codes = {signal: chr(33 + index) for index, signal in enumerate(measure.WORD_SIGNALS)}
+    lines = ["$timescale 1 ps $end"] + [f"$var wire 1 {code} {signal}_{channel} $end" for signal, code in codes.items()]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{code}" for code in codes.values()] + ["$end"]
+    for word, end in zip(words, ends):
+        hold = end + (measure.READ_LATENCY - 1) * CLOCK_PERIOD
+        fields = {"valid": 1, "level": int(word.level), "partial": int(word.partial), "saturated": int(word.saturated),
+                  "overrun": int(word.overrun)} | {f"count{bit}": word.count >> bit & 1 for bit in range(10)}
+        lines += [f"#{round(hold * 1e12)}"] + [f"{value}{codes[signal]}" for signal, value in fields.items()]
+        lines += [f"#{round((hold + CLOCK_PERIOD) * 1e12)}", f"1{codes['ack']}"]
+        lines += [f"#{round((hold + 2 * CLOCK_PERIOD) * 1e12)}", f"0{codes['ack']}", f"0{codes['valid']}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def figures(capsys):
     found = {}
     for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", capsys.readouterr().out):
@@ -94,7 +119,9 @@ def test_waveform_without_a_time_column_fails(tmp_path):
 # convert
 def convert_case(tmp_path, shift=0.0, pairs=6, early=(), start=2e-6, pd_toggles=(0.5e-6,)):
     for name, share in measure.CONVERT_INPUTS.items():
-        run(tmp_path / f"convert_{name}.txt", list(early) + [widths(share * B + shift)] * pairs, start, pd_toggles)
+        train = list(early) + [widths(share * B + shift)] * pairs
+        run(tmp_path / f"convert_{name}.txt", train, start, pd_toggles)
+        write_words(tmp_path / f"convert_{name}_words.vcd", name, *counted(train, start, ([0.0] + list(pd_toggles))[-1]))
 
 
 def test_convert_reads_period_and_error(tmp_path, capsys):
@@ -156,6 +183,110 @@ def test_convert_with_too_few_pairs_fails(tmp_path):
     convert_case(tmp_path, pairs=1)
     with pytest.raises(measure.MeasureError, match="settled pulse pairs"):
         measure.convert(tmp_path, VDD, B)
+
+
+# counted words of the convert bench
+def test_convert_prints_the_word_error_beside_the_edge_error(tmp_path, capsys):
+    convert_case(tmp_path, pairs=8)
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    for name in measure.CONVERT_INPUTS:
+        assert found[f"word_pairs_{name}"] == found[f"pairs_{name}"]
+    assert found["err_word_pct_fs"] == [pytest.approx(0, abs=0.3)] * 3
+
+
+# Each run counts x = share b + 0.006 V in 400 counts a pair (102 and 298, 202 and 198, 302 and 98),
+# which decodes to exactly 1% FS. A word decoded at twice or half its size, or with its level
+# swapped, lands far from it.
+KNOWN_COUNTS = {"minus": (102, 298), "zero": (202, 198), "plus": (302, 98)}
+
+
+def known_words(tmp_path, pairs=6, level=lambda level: level):
+    convert_case(tmp_path, pairs=8)
+    for name, (high, low) in KNOWN_COUNTS.items():
+        words = [Word(level(0), 120, True)] + [Word(level(1), high), Word(level(0), low)] * pairs
+        ends = [0.5e-6 + CLOCK_PERIOD * sum(word.count for word in words[:index + 1]) for index in range(len(words))]
+        ends = [end + 60e-6 for end in ends]
+        write_words(tmp_path / f"convert_{name}_words.vcd", name, words, ends)
+
+
+def test_convert_words_give_the_known_error(tmp_path, capsys):
+    known_words(tmp_path)
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+
+    # the zero run ends at 163 us, which leaves out its two pairs that end after it
+    assert [found[f"word_pairs_{name}"][0] for name in measure.CONVERT_INPUTS] == [6, 4, 6]
+    assert found["err_word_pct_fs"] == [pytest.approx(1.0, abs=1e-9)] * 3
+    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
+
+
+def test_convert_words_with_swapped_levels_miss_the_known_error(tmp_path, capsys):
+    known_words(tmp_path, level=lambda level: 1 - level)
+    measure.convert(tmp_path, VDD, B)
+    assert figures(capsys)["err_word_pct_fs"] == pytest.approx([99.0, -1.0, -101.0], abs=1e-9)
+
+
+def test_convert_words_take_the_edge_window(tmp_path, capsys):
+    convert_case(tmp_path, pairs=4, early=WRONG, start=25e-6, pd_toggles=(0.5e-6, 20e-6))
+    measure.convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["word_pairs_minus"] == found["word_pairs_zero"] == found["word_pairs_plus"] == [4]
+    assert found["err_word_pct_fs"] == [pytest.approx(0, abs=0.3)] * 3
+
+
+def test_convert_needs_three_settled_word_pairs(tmp_path):
+    known_words(tmp_path, pairs=2)
+    with pytest.raises(measure.MeasureError, match="convert_minus: 2 settled word pairs from 50 us after PD release, 3 needed"):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_convert_without_words_fails(tmp_path):
+    convert_case(tmp_path)
+    (tmp_path / "convert_zero_words.vcd").unlink()
+    with pytest.raises(measure.MeasureError, match="convert_zero_words.vcd: no such word file"):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_convert_with_an_empty_word_file_fails(tmp_path):
+    convert_case(tmp_path)
+    (tmp_path / "convert_minus_words.vcd").write_text("")
+    with pytest.raises(measure.MeasureError, match="not a VCD file"):
+        measure.convert(tmp_path, VDD, B)
+
+
+@pytest.mark.parametrize("change, text", [
+    (lambda lines: lines.insert(-3, "#12x"), r":\d+: '#12x' is not a change"),
+    (lambda lines: lines.insert(-3, "1?"), r":\d+: '1\?' is not a change"),
+    (lambda lines: lines.insert(-6, "x-"), "a word with unknown bits was taken"),
+    (lambda lines: lines.insert(-5, "0\""), "ack rose at .* while valid was low"),
+])
+def test_convert_with_a_garbled_word_file_fails(tmp_path, change, text):
+    convert_case(tmp_path)
+    path = tmp_path / "convert_plus_words.vcd"
+    lines = path.read_text().splitlines()
+    change(lines)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match=text):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_convert_needs_the_words_of_its_own_channel(tmp_path):
+    convert_case(tmp_path)
+    path = tmp_path / "convert_minus_words.vcd"
+    path.write_text(path.read_text().replace("_minus $end", "_zero $end"))
+    with pytest.raises(measure.MeasureError, match="convert_minus_words.vcd: no ack_minus, valid_minus"):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_eprvcd_word_file_of_known_duty():
+    taken = measure.read_word_trace(CASES / "words_eprvcd.vcd", "plus")
+    words = [word for word, _ in taken]
+    assert words[0] == Word(0, 30, partial=True)
+    assert words[1:] == [Word(1, 400), Word(0, 133)] * 3
+    assert taken[1][1] == pytest.approx(22.2e-6 + measure.READ_LATENCY * CLOCK_PERIOD)
+    samples = measure.counted_pairs(CASES / "words_eprvcd.vcd", "plus", 0.0, 1.0, B)
+    assert [sample.x for sample in samples] == [pytest.approx(B * 267 / 533)] * 3
 
 
 @pytest.mark.parametrize("pd_toggles, text", [((), "0 PD releases, 1 expected"), ((0.5e-6, 5e-6, 6e-6, 7e-6), "2 PD releases, 1 expected")])
