@@ -138,6 +138,8 @@ def counted_pairs(path, channel, start, stop, b):
     the simulation's time axis comes from its ack, less the read latency and its count.
     """
     taken = read_word_trace(path, channel)
+    if not taken:
+        raise MeasureError(f"{path}: no word was taken (did the counting logic run?)")
     starts, elapsed = {}, 0
     for word, time in taken:
         starts[elapsed] = time - (READ_LATENCY + word.count) * CLOCK_PERIOD

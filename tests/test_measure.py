@@ -248,6 +248,13 @@ def test_convert_without_words_fails(tmp_path):
         measure.convert(tmp_path, VDD, B)
 
 
+def test_convert_with_no_word_taken_fails(tmp_path):
+    convert_case(tmp_path)
+    write_words(tmp_path / "convert_plus_words.vcd", "plus", [], [])
+    with pytest.raises(measure.MeasureError, match="convert_plus_words.vcd: no word was taken"):
+        measure.convert(tmp_path, VDD, B)
+
+
 def test_convert_with_an_empty_word_file_fails(tmp_path):
     convert_case(tmp_path)
     (tmp_path / "convert_minus_words.vcd").write_text("")
