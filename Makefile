@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all run test setup layout osdi flow pytest signoff pending clean offset-corners crossings $(BENCHES)
+.PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings $(BENCHES)
 
 all: run
 
@@ -20,7 +20,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Whole converter at the typical corner: period, duty and decoded input
-run: setup
+run: setup cosim
 	signoff sim $(CONFIG) convert --corner tt
 
 # Core layout from its script, in build/layout
@@ -55,13 +55,22 @@ $(MODEL): model/nerasdm.va
 flow:
 	flow/run.sh
 
+# Counting logic and its bench readers for the convert bench's co-simulation, in build/cosim
+COSIM := build/cosim/convert_readers.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/nerasdm_tdc.sv benches/convert_reader.sv
+	mkdir -p build/cosim
+	iverilog -g2012 -Wall -s convert_readers -o $@ $^
+
 # Python tests, then every sign-off configuration
 test: pytest signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout osdi
+signoff: setup layout osdi cosim
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -73,15 +82,15 @@ pending:
 	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
 
 # One bench at one corner, e.g. make wake CORNER=slow_cold
-$(BENCHES): setup layout osdi
+$(BENCHES): setup layout osdi cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Offset mismatch run at the slow and fast corners, which CI leaves out
-offset-corners: setup layout
+offset-corners: setup layout osdi cosim
 	signoff sim $(CONFIG) offset --samples 30 --corner slow_cold,fast_hot -j $(JOBS) --out build/offset-corners
 
 # Shortest bench of each block at the crossings of supply, temperature and passives
-crossings: setup layout
+crossings: setup layout osdi cosim
 	signoff sim $(CROSSINGS) startup loop ramp hysteresis convert --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
 
 clean:
