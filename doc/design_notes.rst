@@ -295,6 +295,9 @@ Decoder refused a partial word of the same level
    level of the last word before it, and the decoder refused it as a repeated level. The decoder
    now accepts a repeated level on a partial word.
 
+Counting logic in the convert bench
+-----------------------------------
+
 Counting clock in the converter's transient
    With a 20 MHz pulse clock of 3 ns edges driving a kit inverter through 1 kOhm in the same
    circuit, the zero-input run of the convert deck took 101,745 time points and 334 s at tt, where
