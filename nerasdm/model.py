@@ -79,8 +79,9 @@ def defined(netlist):
 
 
 def inline(deck, folder, netlist):
-    """The deck with the bench includes written out in place and each cell include replaced by the
-    schematic subcircuits that the corner's netlist lacks, as signoff does for a plain deck."""
+    """The deck with the bench includes written out in place, each cell include replaced by the
+    schematic subcircuits that the corner's netlist lacks and $ROOT by the project's folder, as
+    signoff does for a plain deck."""
     lines, have = [], defined(netlist)
     for line in (folder / deck).read_text().splitlines():
         words = line.split()
@@ -93,7 +94,7 @@ def inline(deck, folder, netlist):
         if words[:1] == [".include"]:
             lines.extend(inline(words[1], folder, netlist).splitlines()[1:])
             continue
-        lines.append(line)
+        lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines) + "\n"
 
 
