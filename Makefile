@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings $(BENCHES)
+.PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings schematic currents plots $(BENCHES)
 
 all: run
 
@@ -92,6 +92,20 @@ offset-corners: setup layout osdi cosim
 # Shortest bench of each block at the crossings of supply, temperature and passives
 crossings: setup layout osdi cosim
 	signoff sim $(CROSSINGS) startup loop ramp hysteresis convert --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings
+
+# Every bench on the schematics at the three corners, for the datasheet
+DATASHEET_BENCHES := convert wake linearity active powerdown offset loop startup model model_figures sndr
+schematic: setup layout osdi cosim
+	signoff sim $(CONFIG) $(DATASHEET_BENCHES) --schematic --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/schematic
+
+# Active current at the corners where no row binds it, for the datasheet
+currents: setup layout osdi cosim
+	signoff sim $(CONFIG) active --corner slow_cold,fast_hot -j $(JOBS) --out build/currents
+
+# Datasheet curves from the run folders of make test and make currents
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r doc/requirements.txt
+	$(PYTHON) doc/plots.py --run build/signoff/nerasdm/spec --currents build/currents/spec --out doc
 
 clean:
 	rm -rf build
