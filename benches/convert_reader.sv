@@ -16,18 +16,43 @@ module convert_reader (
     output logic       overrun
 );
 
+    logic       taken, held_valid, held_level, held_partial, held_saturated, held_overrun;
+    logic [9:0] held_count;
+    logic       lamp;
+
     nerasdm_tdc counter (
-        .clk, .rst_n, .asdm, .pd, .ack,
-        .level, .count, .partial, .saturated, .valid, .overrun
+        .clk, .rst_n, .asdm, .pd, .ack(taken),
+        .level(held_level), .count(held_count), .partial(held_partial), .saturated(held_saturated),
+        .valid(held_valid), .overrun(held_overrun)
     );
 
     // ack for exactly one cycle a word
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            ack <= 1'b0;
+            taken <= 1'b0;
         else
-            ack <= valid && !ack;
+            taken <= held_valid && !taken;
     end
+
+    // drive the word outputs high through reset
+    // After a long analog run in the same ngspice process, d_cosim can drop an output's first
+    // change, so each word output is taken through both levels before the first word. ack is
+    // left out, so that no word is read during reset; if its first change is dropped, only the
+    // first word, which is partial, is lost.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lamp <= 1'b1;
+        else
+            lamp <= 1'b0;
+    end
+
+    assign ack       = taken;
+    assign valid     = lamp | held_valid;
+    assign level     = lamp | held_level;
+    assign count     = lamp ? 10'h3ff : held_count;
+    assign partial   = lamp | held_partial;
+    assign saturated = lamp | held_saturated;
+    assign overrun   = lamp | held_overrun;
 
 endmodule
 

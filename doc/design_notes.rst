@@ -325,3 +325,12 @@ Replay stopped at 162 us
    162 us, where the zero-input replay ends, because filesource reads past the end of its data. It
    had also warned about the header line of each wrdata file. The replay files are now written
    without the header, and each holds its last values to 1 ms.
+
+Lost bit in the counted words at slow_cold
+   The whole signoff run gave a word-decoded error of 0.66% FS at +0.5b and slow_cold, against
+   0.14% from the edges. Bit 2 of that channel's count stayed 0 in ngspice while Icarus drove it,
+   so 501 counts read as 497. The same counting circuit run alone in ngspice gave 501. After the
+   three long converter runs in the same process, d_cosim drops an output's first change. With
+   every word output driven high through reset, the reset word itself read 1019 (bit 2 low) and
+   every later word was right. The reader now does so, and the error at +0.5b and slow_cold is
+   0.05% FS (the deck run by hand in a copy of that run folder).
