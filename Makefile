@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings schematic currents plots $(BENCHES)
+.PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings schematic currents model-figures plots $(BENCHES)
 
 all: run
 
@@ -101,6 +101,10 @@ schematic: setup layout osdi cosim
 # Active current at the corners where no row binds it, for the datasheet
 currents: setup layout osdi cosim
 	signoff sim $(CONFIG) active --corner slow_cold,fast_hot -j $(JOBS) --out build/currents
+
+# The macro's convert, wake and linearity benches on the model fitted to the extracted blocks
+model-figures: setup layout osdi cosim
+	signoff sim $(CONFIG) model_figures --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/model-figures
 
 # Datasheet curves from the run folders of make test and make currents
 plots:

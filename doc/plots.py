@@ -59,7 +59,7 @@ def duty_linearity(run, out):
 
 
 def wake_up(run, out):
-    figure, axis = pyplot.subplots(figsize=(6, 3.5))
+    figure, axis = pyplot.subplots(figsize=(7, 3.5))
     vdd = CORNERS["tt"][0]
     for offset, (name, label) in enumerate((("plus", "+0.5b"), ("zero", "0"), ("minus", "-0.5b"))):
         trace = read_trace(run / "wake" / "tt" / f"wake_{name}.txt")
@@ -71,7 +71,7 @@ def wake_up(run, out):
             axis.plot(1e6 * (times[shown] - release), pd[shown] / vdd + 4.5, color="black", label="PD")
     axis.set_xlabel("time from PD release (us)")
     axis.set_yticks([])
-    axis.legend(loc="upper right", fontsize=8)
+    axis.legend(loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8)
     axis.grid(True, axis="x", alpha=0.3)
     save(figure, out, "wake_up.png")
 
