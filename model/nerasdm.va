@@ -33,15 +33,16 @@ module nerasdm_va(VDD, VSS, VIN, VCM, VREFP, VREFN, PD, OUT);
     parameter real t_ready = 2e-6 from (0:inf);      // PD release to RDY
     parameter real tau_pd = 10e-9 from (0:inf);
 
-    real supply, run, enable, x, u, fold, headroom, rising, rate, select, out_level;
+    real supply, run, waking, enable, x, u, fold, headroom, rising, rate, select, out_level;
 
     analog begin
         supply = V(VDD, VSS);
 
-        // release: RDY follows PD low after t_ready
+        // release: RDY follows PD low after t_ready, and drops within tau_pd of PD high
         run = 0.5 * (1 - tanh((V(PD, VSS) - supply / 2) / 0.02));
-        I(ready) <+ t_ready / ln(2) * ddt(V(ready));
-        I(ready) <+ V(ready) - run;
+        waking = 0.5 * (1 + tanh((run - V(ready)) / 0.05));
+        I(ready) <+ 1e-9 * ddt(V(ready));
+        I(ready) <+ 1e-9 * (waking * ln(2) / t_ready + (1 - waking) / tau_pd) * (V(ready) - run);
         enable = 0.5 * (1 + tanh((V(ready) - 0.5) / 0.02));
 
         // integrator with the OTA lag ahead of it

@@ -307,7 +307,14 @@ def linearity_points(folder, vdd, b):
     times, inputs = trace["time"], [vin - vcm for vin, vcm in zip(trace["v(vin_source)"], trace["v(vcm_source)"])]
 
     # find the steps from the input waveform
-    starts = [0.0] + [times[index] for index in range(1, len(times)) if abs(inputs[index] - inputs[index - 1]) > 0.01 * b]
+    # Each sample is held against the level of the step so far, not against the sample before it,
+    # because a simulator that steps finely through a ramp moves the input by little at a time.
+    starts, level = [0.0], inputs[0]
+    for time, value in zip(times, inputs):
+        if abs(value - level) > 0.01 * b:
+            starts.append(time)
+        if abs(value - level) > 0.01 * b or time - starts[-1] < 1e-6:
+            level = value
     steps = [start for index, start in enumerate(starts) if index == 0 or start - starts[index - 1] > 1e-6]
     if len(steps) != LINEARITY_STEPS:
         raise MeasureError(f"linearity: {len(steps)} input steps, {LINEARITY_STEPS} expected")

@@ -312,17 +312,19 @@ def test_convert_without_pd_fails(tmp_path):
 
 
 # linearity
-def linearity_case(tmp_path, bends):
+def linearity_case(tmp_path, bends, ramp_points=1):
     inputs = [B * (-0.5 + step / 8) for step in range(9)]
     pairs = [widths(x + bend) for x, bend in zip(inputs, bends) for _ in range(10)]
     out = pulses(pairs, 1e-6)
     end = out[-1] + 1e-6
 
-    # step VIN at the start of every tenth pair
+    # step VIN at the start of every tenth pair, in ramp_points samples 5 ns apart
     starts = out[0:-1:20]
     vin = [(0.0, 0.9 + inputs[0])]
     for time, x in zip(starts[1:], inputs[1:]):
-        vin += [(time - EDGE, vin[-1][1]), (time, 0.9 + x)]
+        before = vin[-1][1]
+        vin += [(time - ramp_points * 5e-9 - EDGE, before)]
+        vin += [(time - (ramp_points - point) * 5e-9, before + (0.9 + x - before) * point / ramp_points) for point in range(1, ramp_points + 1)]
     write(tmp_path / "linearity.txt", {"v(out)": levels(0.0, out, end), "v(vin_source)": vin + [(end, vin[-1][1])],
                                        "v(vcm_source)": [(0.0, 0.9), (end, 0.9)]})
 
@@ -337,6 +339,13 @@ def test_linearity_takes_the_largest_distance(tmp_path, capsys, bends, expected)
     found = figures(capsys)
     assert found["span"] == [pytest.approx(0.5, rel=0.01)]
     assert found["inl_pct_fs"] == [pytest.approx(expected, abs=0.005)]
+
+
+def test_linearity_finds_steps_sampled_through_their_ramp(tmp_path, capsys):
+    # 20 samples of 3.75 mV each, below the 6 mV that marks a step between two samples
+    linearity_case(tmp_path, [0, 0, 0, 0.006, 0, -0.003, 0, 0, 0], ramp_points=20)
+    measure.linearity(tmp_path, VDD, B)
+    assert figures(capsys)["inl_pct_fs"] == [pytest.approx(0.921, abs=0.005)]
 
 
 def test_linearity_of_a_straight_line_is_zero(tmp_path, capsys):
