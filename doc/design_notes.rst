@@ -334,3 +334,14 @@ Lost bit in the counted words at slow_cold
    every word output driven high through reset, the reset word itself read 1019 (bit 2 low) and
    every later word was right. The reader now does so, and the error at +0.5b and slow_cold is
    0.05% FS (the deck run by hand in a copy of that run folder).
+
+Model that ran through a short PD pulse
+   On the model, the wake bench's 1 us PD pulse gave 15.9 us at fast_hot against 9.2 us on the
+   transistors. The model's RDY was one lag of t_ready in both directions, so a 1 us pulse left it
+   above its threshold and the loop never stopped. RDY now falls within tau_pd of PD, as the bias
+   stops, and rises after t_ready.
+
+Linearity steps missed on the model
+   The linearity measurement marked a step where the input moved by 1% of b between two samples.
+   The model's bounded step put up to 20 samples in a 100 ns input ramp, and at slow_cold it found
+   7 of the 9 steps. Each sample is now compared with the level of the step so far.
