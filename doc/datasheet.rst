@@ -1,0 +1,521 @@
+nerasdm datasheet
+=================
+
+nerasdm is a clockless asynchronous sigma-delta modulator (ASDM) for SKY130 1.8 V devices. It converts one
+slow biopotential channel (ECG or EEG) into the duty cycle of a self-oscillating square wave, OUT, with no
+sampling clock in the analog part. A counter in your digital domain, ``nerasdm_tdc``, measures each high and low
+width of OUT in 50 ns steps, and each pulse pair decodes to one input value. The macro wakes from power-down to
+settled pulses in under 16 us at every corner, so you can run it in bursts.
+
+The IP has three parts:
+
+- the analog macro ``nerasdm`` (bias, active-RC integrator, Schmitt trigger and feedback driver), with its core
+  drawn and extracted;
+- the counting logic ``nerasdm_tdc`` in synthesisable SystemVerilog, taken through the kit's OpenROAD flow on
+  sky130hd;
+- a Verilog-A model for OpenVAF, fitted to block simulations at each corner.
+
+.. code-block:: text
+
+   VIN --Rin--+--[integrator: OTA, C]--Y--[Schmitt trigger, Ra/Rb]--C--[driver]--+--> OUT
+              |                                                       |          |
+              +--Rf-------------------------- Z <-------------------- +          +--> nerasdm_tdc --> words
+   PD --> bias (RDY releases the core)             Z = VREFP or VREFN
+
+Operation
+---------
+
+With x = VIN - VCM, the integrator ramps Y between two thresholds, plus and minus delta, set by the resistor
+ratio Ra/Rb times b. Each high width is 2 kappa delta/(b - x) and each low width 2 kappa delta/(b + x), with
+kappa the integrator's R C and b = VREFP - VCM = VCM - VREFN = 0.6 V. The duty cycle of OUT is (1 + x/b)/2, and
+the input of one pulse pair decodes as
+
+   x = b (high - low)/(high + low).
+
+The period at zero input is 20 us at tt. Full scale is x from -0.5b to +0.5b (duty 25% to 75%), where the
+half-periods run from 6.8 to 20.4 us at tt. Comparator and driver delays and the OTA's bandwidth lengthen both
+widths of a pair in proportion, so they move the period but not the duty cycle.
+
+PD high turns the bias off, shorts the integrating capacitor, opens Rin, parks Z at VCM and holds OUT low. At PD
+release the bias starts first. Its ready output RDY then releases the integrator, driver and comparator
+together, 1.7 to 3.6 us later, and the first high pulse already has its full width. The first counted word after
+PD is marked partial and dropped by the decoder.
+
+Pins
+----
+
+.. list-table:: nerasdm
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - VIN
+     - analog in
+     - VCM - 0.3 V to VCM + 0.3 V
+     - 0.95 MOhm (Rin) to the virtual ground at tt, open in PD
+   * - VCM
+     - reference in
+     - VDD/2
+     - mid-scale
+   * - VREFP, VREFN
+     - reference in
+     - VCM + 0.6 V, VCM - 0.6 V
+     - at most 1.5 uA peak while running, none in PD
+   * - PD
+     - digital in
+     - VDD logic
+     - high: power-down, OUT low
+   * - OUT
+     - digital out
+     - VDD logic
+     - asynchronous, duty (1 + x/b)/2
+
+.. list-table:: nerasdm_tdc
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 20 MHz counting clock
+   * - rst_n
+     - in
+     - reset, asserted low asynchronously, released synchronously to clk
+   * - asdm
+     - in
+     - OUT of the macro, asynchronous, through a two-flop synchronizer
+   * - pd
+     - in
+     - the macro's PD, through a two-flop synchronizer
+   * - ack
+     - in
+     - clears valid at the next clock edge
+   * - level
+     - out
+     - level of the half-period that the word measures (1 for high)
+   * - count[9:0]
+     - out
+     - width in clock periods, 1 to 1023
+   * - partial
+     - out
+     - the first word after reset or PD, whose start was not seen
+   * - saturated
+     - out
+     - 1023 counts with no edge, so the counter restarted on the same level
+   * - valid
+     - out
+     - a word is held in the output register
+   * - overrun
+     - out
+     - one word or more was lost before this one because the reader did not keep up
+
+Operating conditions
+--------------------
+
+The figures below are given at three corners. Each figure in this datasheet was simulated on 2026-12-20 on the
+tree that holds this document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+     - VCM
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+     - 0.9 V
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - 0 C
+     - high
+     - 0.81 V
+   * - fast_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+     - 0.99 V
+
+In every bench VIN, VCM, VREFP and VREFN are fed through 1 kOhm, PD comes from a sky130_fd_sc_hd__buf_1 and OUT
+drives a sky130_fd_sc_hd__inv_1.
+
+Characteristics
+---------------
+
+The schematic columns come from ``make schematic``
+(``signoff sim signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot``), with no layout and no wire
+loads. The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make test``, with the drawn core
+extracted and the bias block as its schematic. signoff's own tables mark these figures "on the schematic", because
+the bias is not drawn. The model columns come from ``make model-figures``, which fits the model to the extracted
+blocks and runs the macro's own convert, wake and linearity benches on it, and, for SNDR, from the sndr bench of
+the same signoff run. A blank model cell is a figure that the model does not represent (supply currents,
+mismatch, the OTA loop and the bias start-up).
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Row
+     - Limit
+     - Schematic tt
+     - slow_cold
+     - fast_hot
+     - Extracted tt
+     - slow_cold
+     - fast_hot
+     - Model tt
+     - slow_cold
+     - fast_hot
+   * - wake_up, PD release to the first high pulse within 2% of its settled width, worst input
+     - at most 50 us (stretch 25 us)
+     - 11.7 us
+     - 15.1 us
+     - 9.2 us
+     - 12.4 us
+     - 15.9 us
+     - 9.8 us
+     - 12.6 us
+     - 16.1 us
+     - 9.9 us
+   * - duty_linearity, largest distance from the best-fit line over nine inputs
+     - at most 0.5% FS
+     - 0.048%
+     - 0.023%
+     - 0.081%
+     - 0.0016%
+     - 0.0039%
+     - 0.0016%
+     - 0.0068%
+     - 0.0038%
+     - 0.0119%
+   * - active_current, VDD at zero input
+     - at most 20 uA at tt
+     - 9.47 uA
+     - 7.70 uA
+     - 12.76 uA
+     - 9.53 uA
+     - 7.74 uA
+     - 12.89 uA
+     -
+     -
+     -
+   * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together
+     - at most 200 nA
+     - 52.1 nA
+     - 46.3 nA
+     - 52.2 nA
+     - 56.3 nA
+     - 57.9 nA
+     - 57.3 nA
+     -
+     -
+     -
+   * - duty_offset, mean less and plus 3 sigma of 30 fixed-seed mismatch samples
+     - within 2% FS
+     - -0.87 to 0.81%
+     - -0.92 to 0.78%
+     - -0.84 to 0.82%
+     - -0.87 to 0.79%
+     - -0.94 to 0.78%
+     - -0.84 to 0.79%
+     -
+     -
+     -
+   * - period_typical, period at zero input
+     - 19 to 21 us at tt
+     - 18.84 us
+     - 23.18 us
+     - 15.13 us
+     - 20.43 us
+     - 24.98 us
+     - 16.52 us
+     - 20.45 us
+     - 24.98 us
+     - 16.57 us
+   * - conversion_error, decoded input less applied at -0.5b, 0, +0.5b
+     - within 2% FS
+     - -0.119, 0.019, 0.122%
+     - -0.144, -0.045, 0.136%
+     - -0.112, 0.035, 0.150%
+     - -0.113, 0.027, 0.163%
+     - -0.159, -0.015, 0.137%
+     - -0.099, 0.041, 0.177%
+     - -0.069, 0.032, 0.120%
+     - -0.103, 0.012, 0.119%
+     - -0.035, 0.065, 0.148%
+   * - the same, decoded from the words of nerasdm_tdc
+     - none
+     -
+     -
+     -
+     - -0.137, 0.061, 0.202%
+     - -0.150, 0.000, 0.050%
+     - -0.113, -0.050, 0.182%
+     - -0.046, 0.245, 0.201%
+     - -0.050, 0.050, 0.225%
+     - 0.000, 0.101, 0.135%
+   * - integrator_phase_margin, lowest of three load currents
+     - at least 60 deg
+     - 80.4 deg
+     - 84.7 deg
+     - 75.6 deg
+     - 74.4 deg
+     - 79.0 deg
+     - 69.4 deg
+     -
+     -
+     -
+   * - bias_startup, reference current within 5%
+     - at most 10 us
+     - 1.11 us
+     - 1.02 us
+     - 0.88 us
+     - 1.11 us
+     - 1.02 us
+     - 0.88 us
+     -
+     -
+     -
+   * - model_period, model less transistors, period at zero input
+     - within 2%
+     - 0.50%
+     - 0.36%
+     - 0.60%
+     - 0.04%
+     - -0.02%
+     - 0.27%
+     -
+     -
+     -
+   * - model_duty, model less transistors, duty at +0.5b and -0.5b
+     - within 1% FS
+     - -0.006, 0.040%
+     - -0.027, 0.040%
+     - -0.023, 0.057%
+     - -0.041, 0.042%
+     - -0.021, 0.055%
+     - -0.033, 0.063%
+     -
+     -
+     -
+   * - sndr, 250 Hz at 0.4b, counted at 20 MHz, resampled at 2 kS/s, 0 to 1 kHz
+     - at least 44 dB (stretch)
+     -
+     -
+     -
+     -
+     -
+     -
+     - 58.3 dB
+     - 58.6 dB
+     - 57.4 dB
+   * - core_conversion_error, the drawn core's own configuration
+     - within 2% FS
+     -
+     -
+     -
+     - -0.113, 0.027, 0.163%
+     - -0.159, -0.015, 0.137%
+     - -0.099, 0.041, 0.177%
+     -
+     -
+     -
+
+Notes on the table:
+
+- The binding rows hold at every corner on the extracted core, and ``signoff run`` of both configurations ended
+  SIGNOFF PASS. period_typical binds at tt only. The schematic period of 18.84 us lies below it, because the
+  resistors are sized for the drawn core and its extracted capacitance (about 0.4 pF across the integrating
+  capacitor).
+- The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
+  tt alone.
+- The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
+- The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
+  columns fit the model to the schematic blocks. The schematic model run gave 57.4, 59.0 and 57.3 dB of SNDR.
+- The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
+  row binds it.
+
+Counting logic
+--------------
+
+``nerasdm_tdc`` (``rtl/nerasdm_tdc.sv``) synchronizes OUT and PD with two flops each and counts each half-period
+of the synchronized OUT in clock periods. At each edge the ended half-period goes into a capture register as a
+word, and from there into the output register as soon as that is free, which sets valid. A word appears about
+four clock periods after the edge that ends it. Read the word while valid is high and pulse ack for one clock
+period. A word that arrives while the capture register still holds one that could not move replaces it, and the
+new word carries overrun, so you know that words are missing before it.
+
+Reset and PD discard the running count, and the first word after either is partial. When a half-period reaches
+1023 counts (51 us) with no edge, a saturated word of the present level is sent and the count restarts, so a
+stopped OUT (an input beyond the references) is still reported. ``nerasdm/decode.py`` pairs a high word with the
+low word after it, drops every pair that holds a partial or saturated word and the first pair after a saturated
+word, and never pairs across an overrun.
+
+.. list-table:: Logic checks (``signoff run signoff/nerasdm.toml``)
+   :header-rows: 1
+
+   * - Check
+     - Figure
+     - Limit
+   * - self-checking bench in Icarus, 1,327 words from random inputs across full scale, with reader stalls,
+       PD and reset in mid-word and a stopped output, every word and flag compared (logic_bench)
+     - 0 failures
+     - 0
+   * - reset test in Icarus, every output bit known through and after reset (logic_reset)
+     - 0 unknown outputs
+     - 0
+   * - stock OpenROAD flow on sky130hd, routing DRC and antenna violations (flow_violations)
+     - 0
+     - 0
+   * - worst setup slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow_setup_slack)
+     - 4.266 ns
+     - at least 0
+   * - worst hold slack at the same corners (flow_hold_slack)
+     - 0.101 ns
+     - at least 0
+
+The routed block is 80 um square with 47 flops. The kit's sky130hd Liberty stops at 1.95 V, so the fast corner is
+30 mV short of the macro's 1.98 V. The convert bench counts the converter's OUT with ``nerasdm_tdc`` through
+ngspice's d_cosim and Icarus at each corner, and decodes the words with the project's decoder. The counting runs
+after the converter's three runs, in the same ngspice run, on the recorded OUT and PD with a 20 MHz clock of 3 ns
+edges through 1 kOhm. Note that the counting does not run inside the converter's own transient, because a
+20 MHz clock there multiplied its time points about twentyfold. Nothing in the bench drives the converter from
+the counting side.
+
+Verilog-A model
+---------------
+
+``model/nerasdm.va`` has the macro's eight pins and needs OpenVAF (``make osdi``). The integrator is a state Y
+with kappa dy/dt = -(x + z), after a first-order lag for the OTA and with a finite gain. The Schmitt trigger is a
+regenerative state q, with tau dq/dt = tanh(g (q - w y/delta)) - q, whose folds lie at plus and minus delta. A
+lag for each edge direction gives the comparator and driver delay, and the driver connects Z to VREFP or VREFN
+through its on-resistance. PD holds Y at mid-scale and OUT low, and RDY follows PD after t_ready. The model has
+no events, and it bounds its own time step near each threshold, so that its edges do not move with the
+simulator's step.
+
+The model bench (``python3 -m nerasdm.model``) runs the ramp and hysteresis benches on the transistors at each
+corner, takes the parameters below from them, then simulates the model and the transistors on one deck at -0.5b,
+0 and +0.5b. The values are those of ``make model-figures``, fitted to the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Source
+     - tt
+     - slow_cold
+     - fast_hot
+   * - kappa
+     - effective R C
+     - ramp slope from -100 to -300 mV
+     - 9.52 us
+     - 11.62 us
+     - 7.70 us
+   * - tau_int
+     - OTA lag
+     - where the ramps meet when Z reverses
+     - 132 ns
+     - 171 ns
+     - 106 ns
+   * - delta
+     - threshold distance
+     - Y where S crosses VCM
+     - 300.1 mV
+     - 300.0 mV
+     - 300.2 mV
+   * - t_up, t_down
+     - threshold to Z edge
+     - S crossing to Z crossing
+     - 206, 220 ns
+     - 261, 257 ns
+     - 163, 199 ns
+   * - r_on_p, r_on_n
+     - driver on-resistance
+     - drop over current
+     - 1.15, 1.32 kOhm
+     - 1.52, 1.57 kOhm
+     - 0.92, 1.23 kOhm
+   * - r_in
+     - load of VIN and Z
+     - Z over its current
+     - 644 kOhm
+     - 702 kOhm
+     - 587 kOhm
+   * - t_ready
+     - PD release to RDY
+     - ramp bench
+     - 2.44 us
+     - 3.64 us
+     - 1.70 us
+
+The sndr bench also runs .noise on the transistor integrator at each corner. The input-referred noise over 1 Hz
+to 1 kHz, 21 uV rms at tt, is injected at VIN as seeded Gaussian steps every 2 us. This is an estimate, because
+ngspice's devices are silent in a transient. The SNDR is the mean of the signal and noise powers over 20 phases
+of the counting clock, and a run at half the time step agrees within 0.5 dB at every corner.
+
+Curves
+------
+
+Every curve below comes from the run folders of ``make test`` (``signoff run``, extracted core) and
+``make currents`` of 2026-12-20, drawn by ``make plots`` (``doc/plots.py``).
+
+.. figure:: duty_linearity.png
+
+   Duty cycle against input at nine DC inputs, with the least-squares line of each corner, and the distance of
+   each point from its line (linearity bench).
+
+.. figure:: wake_up.png
+
+   OUT after PD release at tt, at -0.5b, 0 and +0.5b (wake bench).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of the OTA loop in the integrator, the copy without load current (loop bench).
+
+.. figure:: sndr_spectrum.png
+
+   Spectrum of the decoded and resampled record, 250 Hz at 0.4b over eight cycles, one clock phase, on the
+   model (sndr bench).
+
+.. figure:: supply_current.png
+
+   Active VDD current at zero input and power-down current of the five pins, by corner (active and powerdown
+   benches).
+
+Layout
+------
+
+.. figure:: nerasdm_core_layout.png
+
+   The drawn core, 182 by 388 um (70,377 um2): integrator on top, Schmitt trigger bottom left, driver bottom
+   right. ``make layout`` draws it with the kit's device generators in Magic.
+
+.. figure:: nerasdm_tdc_layout.png
+
+   ``nerasdm_tdc`` after the stock OpenROAD flow on sky130hd, 80 um square (``make flow``).
+
+Limitations
+-----------
+
+- The bias block is not drawn. Its figures are those of its schematic with estimated wire loads.
+- Magic counts the MIM top plate's metal4 over its metal3 bottom plate as 437 fF between the integrator's
+  plates, which the top plate in fact shields. The signed-off period of 20.43 us uses that netlist, and the
+  period is 19.55 us without it. Both lie within 19 to 21 us.
+- RDY stays high through a supply dip to 0.5 V, although the bias is dead for that time.
+- The OTA's unity-gain frequency at slow_cold is 1.2 to 1.4 MHz.
+- The counting logic's fast timing corner is at 1.95 V, the highest that the kit's Liberty gives.

@@ -27,14 +27,17 @@ analog-to-digital converter with a double-buffered serial output interface, sect
 
 ## Results
 
+The full datasheet, with every row at each corner on the schematic, the extracted core and the model, the pins,
+the counting logic, the model's parameters and the main curves, is [doc/datasheet.rst](doc/datasheet.rst).
+
 The core (integrator, Schmitt trigger and driver) is drawn and extracted. Every row of the macro is signed off
 on the extracted core with the bias block as its schematic, in the run `signoff run signoff/nerasdm.toml` of
-2026-12-20 on this tree, which ended SIGNOFF OPEN because the model and the counting logic are not built yet.
-signoff's own table marks these figures "on the schematic" because the bias is one. The schematic columns come
-from `signoff sim signoff/nerasdm.toml convert wake linearity active powerdown offset loop startup --schematic
---corner tt,slow_cold,fast_hot` of the same day: the same transistors without any layout and without wire
-loads. The typical corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors,
-and fast_hot is ff, 1.98 V, 85 C with low ones.
+`make test` on 2026-12-20 on this tree, which ended SIGNOFF PASS with its four planted faults caught. signoff's
+own table marks these figures "on the schematic" because the bias is one. The schematic columns come from
+`make schematic` of the same day (`signoff sim signoff/nerasdm.toml ... --schematic --corner
+tt,slow_cold,fast_hot`): the same transistors without any layout and without wire loads. The typical corner is
+tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff, 1.98 V,
+85 C with low ones.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -48,14 +51,21 @@ and fast_hot is ff, 1.98 V, 85 C with low ones.
 | duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.87 to 0.81% | -0.92 to 0.78% | -0.84 to 0.82% | -0.87 to 0.79% | -0.94 to 0.78% | -0.84 to 0.79% | met |
 | integrator_phase_margin, lowest of three load currents | at least 60 deg | 80.4 deg | 84.7 deg | 75.6 deg | 74.4 deg | 79.0 deg | 69.4 deg | met |
 | bias_startup, reference current within 5% | at most 10 us | 1.11 us | 1.02 us | 0.88 us | 1.11 us | 1.02 us | 0.88 us | met |
+| model_period, model less transistors at zero input | within 2% | 0.50% | 0.36% | 0.60% | 0.04% | -0.02% | 0.27% | met |
+| model_duty, model less transistors at +0.5b, -0.5b | within 1% FS | -0.006, 0.040% | -0.027, 0.040% | -0.023, 0.057% | -0.041, 0.042% | -0.021, 0.055% | -0.033, 0.063% | met |
+| sndr (stretch), on the model | at least 44 dB | 57.4 dB | 59.0 dB | 57.3 dB | 58.3 dB | 58.6 dB | 57.4 dB | met |
+| logic_bench, failures of the self-checking bench | 0 | | | | 0 | | | met |
+| logic_reset, unknown outputs of the reset test | 0 | | | | 0 | | | met |
+| flow_violations, routing DRC and antenna | 0 | | | | 0 | | | met |
+| flow_setup_slack, worst of slow and fast with 5% derate | at least 0 | | | | 4.266 ns | | | met |
+| flow_hold_slack, the same | at least 0 | | | | 0.101 ns | | | met |
 | core_conversion_error, the core's own configuration | within 2% FS | | | | 0.163% | -0.159% | 0.177% | met |
-| model_period, model_duty, sndr | | | | | | | | not built |
-| logic_bench, logic_reset | | | | | | | | not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | | | | met in `signoff sim` of the flow bench (Counting logic flow) |
 
 CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
 (below). The bias is not drawn, so its figures are equal in both columns. The status is that of the extracted
-core, which is what is signed off. Rin and Rf are sized for the drawn core: the extracted period is 20.43 us,
+core, which is what is signed off. The model rows in the schematic columns fit the model to the schematic blocks
+and compare it with the schematic macro. The logic and flow rows run once, and signoff files them under tt.
+Rin and Rf are sized for the drawn core: the extracted period is 20.43 us,
 19.55 us when the metal4 over the MIM plates (below) is taken out of the extracted netlist (the convert deck of
 that run at tt and zero input, rerun by hand with those two capacitors deleted), and 18.84 us on the schematic
 without any layout, below the limit, as expected of a schematic that lacks the layout's parasitics.
@@ -63,8 +73,8 @@ without any layout, below the limit, as expected of a schematic that lacks the l
 in the kit's KLayout deck and in Magic's full rules, an LVS match, 70,377 um2, core_conversion_error met at every
 corner, and its planted layout fault caught.
 
-The rows that are not built yet stand in `signoff/pending`, which `make test` prints at the end, together with
-the parts of the design that don't exist yet.
+`signoff/pending` lists what is not met or not built, and `make test` prints it at the end. It is empty: every
+row of the specification is built and met.
 
 ## Layout
 
@@ -159,18 +169,23 @@ is the one reason that `make crossings` ends with an error status.
 
 ## Using it
 
-You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Magic, Python 3 and `signoff`, the project's sign-off
-command. `signoff` is a tool the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is
-signed off. A run that ends SIGNOFF OPEN has met everything except the items of `signoff/pending`.
+You need the machine's PDK (`$PDK_ROOT/sky130A`), ngspice, Magic, OpenVAF, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), Python 3 and `signoff`, the project's sign-off command. `signoff` is a tool
+the project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends
+SIGNOFF OPEN has met everything except the items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | Draws the core and its three blocks into `build/layout/*.gds` |
+| `make osdi` | Compiles the Verilog-A model into `build/model/nerasdm.osdi` |
+| `make cosim` | Compiles `nerasdm_tdc` and the convert bench's word readers for d_cosim into `build/cosim` |
 | `make flow` | Takes the counting logic through the stock OpenROAD flow in `build/flow` and prints its violations and slack |
 | `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
-| `make test` | Installs the Python packages, runs the Python tests, draws the core, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
-| `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis) |
-| `make offset-corners`, `make crossings` | The runs of the section above |
+| `make test` | Installs the Python packages, runs the Python tests, draws the core, builds the model and the readers, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis, model, model_figures, sndr, logic, reset) |
+| `make offset-corners`, `make crossings` | The runs of the section below |
+| `make schematic`, `make currents`, `make model-figures` | The datasheet's schematic columns, its active current at slow_cold and fast_hot, and its model columns |
+| `make plots` | Draws the datasheet's curves from the run folders of `make test` and `make currents` |
 
 CI runs `.ci/run`, which installs what it uses and then calls `make test`. Two configurations are signed off:
 `signoff/nerasdm.toml` (kind models) holds every row of the macro, and `signoff/nerasdm_core.toml` (kind analog)
@@ -237,7 +252,7 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 | offset | zero input for 162 us, settled pairs as in convert, in 30 fixed-seed mismatch samples at tt |
 | loop | Tian probe between YOTA and Y of the extracted integrator, with the real bias and Schmitt trigger, a 1 GH choke from Y to VIN and 1 F from VIN to VCM for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
 | startup | a 100 us supply ramp, a PD pulse, and a dip to 0.5 V for 20 us with PD low, with an OTA and a Schmitt trigger on each pair of bias outputs, and the latest of the three settling times as the figure |
-| ramp, hysteresis | the integrator's effective R C with the Schmitt trigger on Y, timed from -100 to -300 mV starting 1 us after release, and the Schmitt trigger's thresholds and delays with the integrator's own network on Z and Y, for the model |
+| ramp, hysteresis | the integrator's effective R C with the Schmitt trigger on Y, timed from -100 to -300 mV starting 1 us after release, and the OTA's lag from where the ramps meet when Z reverses in a second run, then the Schmitt trigger's thresholds (at OUT and where S crosses VCM), delays and on-resistances with the integrator's own network on Z and Y, for the model |
 
 PD comes from a kit buffer (sky130_fd_sc_hd__buf_1) on the logic supply, driven with 1 ns edges, in every bench
 that has it. The current after PD entry falls roughly as 1/t while the OTA's PMOS gates drift towards VDD, so the
@@ -255,20 +270,61 @@ python3 -m nerasdm.decode --words tests/cases/words_overrun.txt
 
 An edge file holds `time_s level` lines and a word file `level count partial saturated overrun` lines, with
 counts of 50 ns. A pair is a high width and the low width after it. The decoder drops every pair that holds a
-partial or saturated word and the first pair after a saturated word. A word with overrun set follows lost
+partial or saturated word and the first pair after a saturated word. A partial word may repeat the level of the word before it, since PD or reset may fall in either half-period. A word with overrun set follows lost
 words, so the decoder never pairs across it and discards an unpaired word before it. A refused edge, word or line
 raises `DecodeError`, whose message names it and whose `decoded` holds every sample decoded before it. An empty,
 missing, unreadable or non-text file, fewer than one whole pair, a time that is not finite and a b that is not
 positive are refused the same way, and the command prints one `error:` line and exits with status 1.
 
+## Model
+
+`model/nerasdm.va` is a Verilog-A model of the macro for OpenVAF, with the macro's pins. The integrator is a
+state with its effective kappa and a lag for the OTA, the Schmitt trigger a regenerative state whose folds lie
+at plus and minus delta, the comparator and driver delay a lag for each edge direction, and the driver connects
+Z to VREFP or VREFN through its on-resistance. PD holds Y at mid-scale and OUT low. It has no events. signoff loads
+it through `[spice] osdi`, and CI compiles it with `make osdi`.
+
+| Bench | What it runs |
+|---|---|
+| model | `python3 -m nerasdm.model`: the ramp and hysteresis benches on the transistors, the parameters fitted to their figures, then the macro and the model on one deck (`benches/model.sp`) at -0.5b, 0 and +0.5b, and the period and duty errors of the model |
+| model_figures | the same fit, then the macro's own convert, wake and linearity benches on the model (not run by CI; `make model-figures`) |
+| sndr | the same fit, .noise on the transistor integrator (`benches/noise.sp`), then the model for 37.5 ms with a 250 Hz sine at 0.4b and the input noise injected as seeded Gaussian steps, at the maximum step of 100 ns and at half of it (`benches/sndr.sp`) |
+
+The sndr bench counts OUT at 20 MHz, decodes each pair, holds its value over the pair, low-passes the result
+with a 4 ms Blackman-windowed sinc at 1 kHz, and samples it at 2 kS/s from 3 to 35 ms, eight whole cycles
+(`nerasdm/spectrum.py`). It averages the signal and noise powers over 20 phases of the counting clock, because
+one phase alone spreads the figure by about 2 dB in 64 samples. It fails when halving the step moves the figure
+by more than 1 dB. The model's planted fault feeds both of the core's bias inputs from the OTA's reference
+output in the macro's netlist. The block benches bias each block from its own output, so the model fitted to them
+misses the slower loop, and model_period catches it at -5.7 to -7.0%.
+
 ## Counting logic
 
-The counting logic, `nerasdm_tdc` (`rtl/nerasdm_tdc.sv`), has no self-checking bench or reset test yet. It
-synchronizes OUT with two flops, counts each half-period at 20 MHz in 10 bits into a capture register and then a
-double-buffered output register with a valid flag that ack clears, and marks the first word after reset or PD
-partial. At 1023 counts it emits a saturated word with the
-present level and restarts. When a word is lost because the reader stalled, overrun must be stored with the word
-that replaces it, so that the decoder knows that words are missing before that word.
+`nerasdm_tdc` (`rtl/nerasdm_tdc.sv`) synchronizes OUT and PD with two flops each and counts each half-period at
+20 MHz in 10 bits into a capture register and then a double-buffered output register with a valid flag that ack
+clears. The first word after reset or PD is partial. At 1023 counts it emits a saturated word with the present
+level and restarts. A word that arrives while the capture register still holds one that could not move replaces
+it and carries overrun, so the decoder never pairs across the lost words. Its ports and word format are in the
+datasheet.
+
+| Bench | What it runs | Figure |
+|---|---|---|
+| logic | `benches/logic/nerasdm_tdc_tb.sv` in Icarus: an ASDM edge source from the loop's equations with random inputs across full scale, reader stalls, PD and reset in mid-word, a stopped output and inputs at the ends of full scale, every word and flag compared with a scoreboard, pairs decoded | failures |
+| reset | `benches/logic/nerasdm_tdc_reset_tb.sv` in Icarus: every output bit through and after reset, with the inputs undriven and then toggling | unknown_outputs |
+| flow | `flow/run.sh`, below | violations, setup_slack_ns, hold_slack_ns |
+
+`benches/logic/run.py` compiles and runs either bench in its run folder. The logic's planted fault takes overrun
+without the move term, so a word that arrives in the cycle in which the captured word moves is flagged although
+nothing was lost. The logic bench catches it with 2 failures.
+
+The convert bench counts the converter's OUT with `nerasdm_tdc` through ngspice's d_cosim and Icarus, and prints
+the word-decoded error (err_word_pct_fs) beside the edge-decoded one at each input. The counting runs after the
+converter's three runs in the same ngspice run, on the recorded PD and OUT, in a circuit of its own
+(`benches/convert_counting.sp`) with a 20 MHz clock of 3 ns edges through 1 kOhm into 50 fF. It does not run
+inside the converter's own transient, because a 20 MHz clock there took the zero-input run from 14.7 to 334 s at
+tt, and nothing in the bench drives the converter from the counting side. The three inputs are three channels of
+one Verilog top module (`benches/convert_reader.sv`) in one d_cosim instance, because Icarus runs once in an
+ngspice process.
 
 ## Counting logic flow
 
@@ -335,16 +391,19 @@ build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds doc/nerasdm_tdc_layout.
 
 ## Faults
 
-`signoff run` plants three faults in a copy of the project, each a slip a designer could make, redraws the layout
+`signoff run` plants five faults in a copy of the project, each a slip a designer could make, redraws the layout
 where the slip touches it, and requires that a row then fails.
 
 | Configuration | Patch | Slip | Row that catches it |
 |---|---|---|---|
 | nerasdm | `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, so it conducts through PD | powerdown_current |
 | nerasdm | `tests/faults/short_rb_string.patch` | three Rb units where four belong, in the schematic and the drawing, so Ra/Rb is 2/3 | period_typical |
+| nerasdm | `tests/faults/core_bias_shared.patch` | both of the core's bias inputs fed from the OTA's reference output | model_period |
+| nerasdm | `tests/faults/overrun_without_move.patch` | overrun taken without the move term | logic_bench |
 | nerasdm_core | `tests/faults/rin_segment_left_out.patch` | one Rin segment left out of the drawn interleave, which LVS does not see | core_conversion_error |
 
 ## Documents
 
-`doc/design_review.rst` holds the reviews of the plan and of the first cut with the run that covers each finding,
-and `doc/design_notes.rst` every design failure met so far, with its cause and fix.
+`doc/datasheet.rst` is the datasheet. `doc/design_review.rst` holds the reviews of the plan and of the first cut
+with the run that covers each finding, and `doc/design_notes.rst` every design failure met so far, with its cause
+and fix.
