@@ -79,7 +79,7 @@ signoff: setup layout osdi cosim
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /'
+	@grep -v '^#' signoff/pending | sed '/^$$/d; s/^/  /' | grep . || echo '  none'
 
 # One bench at one corner, e.g. make wake CORNER=slow_cold
 $(BENCHES): setup layout osdi cosim
