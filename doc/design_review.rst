@@ -24,7 +24,7 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - serious
      - R C is sized for 20 us with the loop terms included. The model will take an effective kappa
        from the ramp bench and a delay per edge from the hysteresis bench.
-     - period_typical; model_period (pending)
+     - period_typical; model_period
    * - 2
      - The linearity run is too short at slow_cold, where a period reaches 33.5 us at the ends of
        full scale. The wake run of 80 us is short there too.
@@ -45,7 +45,7 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - serious
      - The counter discards the running count at reset and PD, and marks the next word partial.
        The decoder drops every pair that holds a partial word.
-     - decoder tests; logic bench (pending)
+     - decoder tests; logic bench (PD and reset in mid-word)
    * - 5
      - An output PMOS of another type or current density than the first-stage load gives 10.8 mV of
        systematic offset at the input.
@@ -85,14 +85,14 @@ cases are the reviews' own calculations or runs, and the covering runs are named
        whole pair-rate band.
      - moderate
      - The spectrum bench low-passes and resamples at 2 kS/s and takes SNDR over 0 to 1 kHz.
-     - sndr (pending)
+     - sndr
    * - 11
      - A stopped output gives no edge and no word, and the overlong first pulse after recovery is
        accepted.
      - moderate
      - At 1023 counts the counter emits a saturated word and restarts. The decoder drops the pair
        after a saturated word.
-     - decoder tests; logic bench (pending)
+     - decoder tests; logic bench (stopped output)
    * - 12
      - The phase-margin budget sat at slow_cold, but the MIM Miller capacitor is 11% low at
        fast_hot, where a 65 degree slow corner lands at 61 to 63 degrees.
@@ -105,7 +105,7 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - moderate
      - The extracted core runs every row in the models configuration, and its analog configuration
        gets its own locked limits file with one row.
-     - lock check (pending until the core is drawn)
+     - lock check of both configurations
    * - 14
      - After the reader stalls, the capture register is overwritten and overrun is set, but the drop
        rules ignore overrun. A high word of +0.5b read before the stall then pairs with a low word
@@ -114,7 +114,7 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - A word with overrun set follows lost words. The decoder discards an unpaired word before it
        and never pairs across it. The counting logic must store overrun with the word that replaces
        a lost one.
-     - decoder test with two lost words (words_overrun); logic bench (pending)
+     - decoder test with two lost words (words_overrun); logic bench (reader stalls)
    * - 15
      - The phase margin was planned at zero load current, but near full scale the capacitor and the
        divider take up to 1.5 uA from the output stage, which lowers the gm of the output PMOS and
@@ -210,7 +210,7 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - serious
      - The bench times the ramp from -100 to -300 mV, starting 1 us after RDY.
      - ramp bench at tt, slow_cold and fast_hot, 2026-12-20 (the figures in the README);
-       model_period (pending)
+       model_period
    * - 24
      - Rin and Rf were shortened until the extracted period read 20.2 us at tt, but Magic counts
        437 fF between the integrator's plates and 82 fF across the Miller capacitor where the MIM top
