@@ -10,6 +10,7 @@ from pathlib import Path
 from . import measure
 from .decode import DecodeError
 from .measure import MeasureError, duty, settled
+from .spectrum import SpectrumError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -209,29 +210,33 @@ def compare(run, vdd, b, header, netlist):
         print(f"duty_err_pct_fs = {100 * (model[name] - transistors[name]) / DUTY_SPAN:.4f}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nerasdm.model", description="Fit the model to block benches, then compare it with the transistors or run the macro's benches on it.")
-    parser.add_argument("task", nargs="?", choices=("compare", "figures"), default="compare")
-    parser.add_argument("--osdi", default=str(ROOT / "build/model/nerasdm.osdi"),
-                        help="compiled model, which signoff's [spice] osdi loads (checked here only for its presence)")
-    args = parser.parse_args(argv)
+def command(task, osdi=ROOT / "build/model/nerasdm.osdi"):
+    """Run a task in signoff's run folder at its corner; an error line and status 1 on any failure.
+
+    signoff's [spice] osdi loads the compiled model, so it is only checked for here.
+    """
     try:
         environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "VDD", "B")}
     except KeyError as error:
         print(f"error: {error.args[0]} is not set; run under signoff")
         return 1
     run, vdd, b = Path(environment["DIR"]), float(environment["VDD"]), float(environment["B"])
-    osdi = Path(args.osdi)
     try:
-        if not osdi.is_file():
+        if not Path(osdi).is_file():
             raise ModelError(f"{osdi}: no compiled model (make osdi)")
         (run / "kit_cells.spice").write_text(kit_cells(os.environ.get("PDK_ROOT", "/opt/pdk")))
-        header, netlist = environment["HEADER"], environment["NETLIST"]
-        (compare if args.task == "compare" else figures_on_model)(run, vdd, b, header, netlist)
-    except (ModelError, MeasureError, DecodeError, OSError) as error:
+        task(run, vdd, b, environment["HEADER"], environment["NETLIST"])
+    except (ModelError, MeasureError, DecodeError, SpectrumError, OSError) as error:
         print(f"error: {error}")
         return 1
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nerasdm.model", description="Fit the model to block benches, then compare it with the transistors or run the macro's benches on it.")
+    parser.add_argument("task", nargs="?", choices=("compare", "figures"), default="compare")
+    args = parser.parse_args(argv)
+    return command(compare if args.task == "compare" else figures_on_model)
 
 
 if __name__ == "__main__":

@@ -2,15 +2,14 @@
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy
 
 from .measure import MeasureError, crossings
-from .model import BENCHES, ModelError, fit, inline, kit_cells, simulate, swap_in_model, write_deck
-from .spectrum import SpectrumError, decoded_sndr
+from .model import BENCHES, ModelError, command, fitted, inline, simulate, swap_in_model, write_deck
+from .spectrum import decoded_sndr
 
 FREQUENCY = 250.0
 RATE = 2000.0
@@ -53,62 +52,49 @@ def read_raw(path, name="v(out)"):
     return table[:, 0], table[:, names.index(name)]
 
 
-def main(argv=None):
-    argparse.ArgumentParser(prog="python3 -m nerasdm.sndr", description="SNDR of the fitted model at 250 Hz and 0.4b.").parse_args(argv)
-    try:
-        environment = {key: os.environ[f"SIGNOFF_{key}"] for key in ("DIR", "HEADER", "NETLIST", "VDD", "B")}
-    except KeyError as error:
-        print(f"error: {error.args[0]} is not set; run under signoff")
-        return 1
-    run, vdd, b = Path(environment["DIR"]), float(environment["VDD"]), float(environment["B"])
-    header, netlist = environment["HEADER"], environment["NETLIST"]
-    try:
-        (run / "kit_cells.spice").write_text(kit_cells(os.environ.get("PDK_ROOT", "/opt/pdk")))
+def spectrum(run, vdd, b, header, netlist):
+    """SNDR of the model fitted at this corner, at the maximum step and at half of it."""
+    values = fitted(run, header, netlist)
+    noise_figures = simulate(run, write_deck(run, "noise", inline("noise.sp", BENCHES, netlist), header, netlist))
 
-        # fit the model to the blocks at this corner
-        figures = {}
-        for bench in ("ramp", "hysteresis", "noise"):
-            figures[bench] = simulate(run, write_deck(run, bench, inline(f"{bench}.sp", BENCHES, netlist), header, netlist))
-        values = fit(figures)
+    # size the injected noise from .noise on the transistors
+    # The in-band power of the integrator's input noise is spread flat over the band, and
+    # Gaussian steps every 2 us carry a density of 2 sigma^2 times the step.
+    if not noise_figures.get("noise_uv_rms", 0) > 0:
+        raise ModelError("the noise bench printed no positive noise_uv_rms")
+    noise = noise_figures["noise_uv_rms"] * 1e-6
+    sigma = math.sqrt(noise ** 2 / BAND / (2 * NOISE_STEP))
+    print(f"noise_uv_rms = {1e6 * noise:.4f}")
+    print(f"noise_sigma_uv = {1e6 * sigma:.4f}")
+    print("the integrator's thermal and flicker noise is an estimate from .noise on the transistors, "
+          "injected at VIN as seeded Gaussian steps", file=sys.stderr)
 
-        # size the injected noise from .noise on the transistors
-        # The in-band power of the integrator's input noise is spread flat over the band, and
-        # Gaussian steps every 2 us carry a density of 2 sigma^2 times the step.
-        if "noise_uv_rms" not in figures["noise"] or not figures["noise"]["noise_uv_rms"] > 0:
-            raise ModelError("the noise bench printed no positive noise_uv_rms")
-        noise = figures["noise"]["noise_uv_rms"] * 1e-6
-        sigma = math.sqrt(noise ** 2 / BAND / (2 * NOISE_STEP))
-        print(f"noise_uv_rms = {1e6 * noise:.4f}")
-        print(f"noise_sigma_uv = {1e6 * sigma:.4f}")
-        print("the integrator's thermal and flicker noise is an estimate from .noise on the transistors, "
-              "injected at VIN as seeded Gaussian steps", file=sys.stderr)
-
-        # simulate the model at the maximum step and at half of it
-        body = swap_in_model(inline("sndr.sp", BENCHES, netlist), values).replace(".param sigma=0", f".param sigma={sigma:.6g}")
-        if f"tran {MAX_STEP} " not in body:
-            raise ModelError(f"the sndr deck has no 'tran {MAX_STEP}' line")
-        results = {}
-        for name, step in (("full", MAX_STEP), ("half", HALF_STEP)):
-            text = body.replace(f"tran {MAX_STEP} 37.5m 0 {MAX_STEP}", f"tran {step} 37.5m 0 {step}").replace("sndr_out.raw", f"sndr_{name}.raw")
-            simulate(run, write_deck(run, f"sndr_{name}", text, header, netlist))
-            times, out = read_raw(run / f"sndr_{name}.raw")
-            edges = [edge for edge in crossings(list(times), list(out), vdd / 2)]
-            results[name], each, record = decoded_sndr(edges, b, START, STOP, RATE, FREQUENCY, BAND, phases=PHASES)
-            print(f"sndr_{name}_phase_low_db = {min(each):.3f}")
-            print(f"sndr_{name}_phase_high_db = {max(each):.3f}")
-            numpy.savetxt(run / f"sndr_{name}_record.txt", record, header=f"decoded input at {RATE:g} S/s from {START:g} s, V")
-    except (ModelError, MeasureError, SpectrumError, OSError) as error:
-        print(f"error: {error}")
-        return 1
+    # simulate the model at the maximum step and at half of it
+    body = swap_in_model(inline("sndr.sp", BENCHES, netlist), values).replace(".param sigma=0", f".param sigma={sigma:.6g}")
+    if f"tran {MAX_STEP} 37.5m 0 {MAX_STEP}" not in body:
+        raise ModelError(f"the sndr deck has no 'tran {MAX_STEP} 37.5m 0 {MAX_STEP}' line")
+    results = {}
+    for name, step in (("full", MAX_STEP), ("half", HALF_STEP)):
+        text = body.replace(f"tran {MAX_STEP} 37.5m 0 {MAX_STEP}", f"tran {step} 37.5m 0 {step}").replace("sndr_out.raw", f"sndr_{name}.raw")
+        simulate(run, write_deck(run, f"sndr_{name}", text, header, netlist))
+        times, out = read_raw(run / f"sndr_{name}.raw")
+        edges = crossings(list(times), list(out), vdd / 2)
+        results[name], each, record = decoded_sndr(edges, b, START, STOP, RATE, FREQUENCY, BAND, phases=PHASES)
+        print(f"sndr_{name}_phase_low_db = {min(each):.3f}")
+        print(f"sndr_{name}_phase_high_db = {max(each):.3f}")
+        numpy.savetxt(run / f"sndr_{name}_record.txt", record, header=f"decoded input at {RATE:g} S/s from {START:g} s, V")
 
     change = results["half"] - results["full"]
     print(f"sndr_half_step_db = {results['half']:.3f}")
     print(f"step_change_db = {change:.3f}")
     if abs(change) > STEP_TOLERANCE_DB:
-        print(f"error: halving the step moves the SNDR by {change:.2f} dB, more than {STEP_TOLERANCE_DB:g} dB")
-        return 1
+        raise ModelError(f"halving the step moves the SNDR by {change:.2f} dB, more than {STEP_TOLERANCE_DB:g} dB")
     print(f"sndr_db = {results['full']:.3f}")
-    return 0
+
+
+def main(argv=None):
+    argparse.ArgumentParser(prog="python3 -m nerasdm.sndr", description="SNDR of the fitted model at 250 Hz and 0.4b.").parse_args(argv)
+    return command(spectrum)
 
 
 if __name__ == "__main__":
