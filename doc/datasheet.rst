@@ -105,7 +105,7 @@ Pins
      - width in clock periods, 1 to 1023
    * - partial
      - out
-     - the first word after reset or PD, whose start was not seen
+     - a word whose start was not seen: the first after reset or PD, or one that replaces a lost saturated word
    * - saturated
      - out
      - 1023 counts with no edge, so the counter restarted on the same level
@@ -347,7 +347,7 @@ Notes on the table:
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
   columns fit the model to the schematic blocks. The schematic model run gave 57.4, 59.0 and 57.3 dB of SNDR.
 - The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
-  row binds it.
+  row binds it, but the convert bench fails if a settled word differs from its edges by more than one count.
 
 Counting logic
 --------------
@@ -357,7 +357,8 @@ of the synchronized OUT in clock periods. At each edge the ended half-period goe
 word, and from there into the output register as soon as that is free, which sets valid. A word appears about
 four clock periods after the edge that ends it. Read the word while valid is high and pulse ack for one clock
 period. A word that arrives while the capture register still holds one that could not move replaces it, and the
-new word carries overrun, so you know that words are missing before it.
+new word carries overrun, so you know that words are missing before it. If the lost word was saturated, the new
+word is also partial, since it carries on the same half-period.
 
 Reset and PD discard the running count, and the first word after either is partial. When a half-period reaches
 1023 counts (51 us) with no edge, a saturated word of the present level is sent and the count restarts, so a
@@ -451,7 +452,7 @@ corner, takes the parameters below from them, then simulates the model and the t
      - 1.52, 1.57 kOhm
      - 0.92, 1.23 kOhm
    * - r_in
-     - load of VIN and Z
+     - load of Z (Rf with the Ra and Rb divider), also taken for VIN
      - Z over its current
      - 644 kOhm
      - 702 kOhm

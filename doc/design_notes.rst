@@ -345,3 +345,19 @@ Linearity steps missed on the model
    The linearity measurement marked a step where the input moved by 1% of b between two samples.
    The model's bounded step put up to 20 samples in a 100 ns input ramp, and at slow_cold it found
    7 of the 9 steps. Each sample is now compared with the level of the step so far.
+
+Counting logic
+--------------
+
+Saturated word lost to a stalled reader
+   A review found that a saturated high lost to a reader stall was replaced by the rest of that
+   high, 477 counts with overrun set, and the decoder paired it with the next low into 0.25 V at
+   zero input. The logic bench, given that sequence, reported the pair. The counter now marks a
+   word partial when the word that it replaces was saturated, and the bench expects it. The same
+   holds for a lost saturated low.
+
+Corrupted words that passed the convert bench
+   The same review found that the signoff run before the reset fix above (lost bit in the counted
+   words) had passed with words 4 counts short at slow_cold, because nothing compared words with
+   edges. The convert bench now fails when a settled word pair differs from the edge pair that it
+   counted by more than one count in either width.

@@ -1,6 +1,7 @@
 # Bench measurements from OUT waveforms
 
 import argparse
+import dataclasses
 import math
 import os
 import re
@@ -152,8 +153,21 @@ def counted_pairs(path, channel, start, stop, b):
     for sample in samples:
         begin = starts[round((sample.time - (sample.high + sample.low) / 2) / CLOCK_PERIOD)]
         if begin >= start and begin + sample.high + sample.low <= stop:
-            found.append(sample)
+            found.append(dataclasses.replace(sample, time=begin + (sample.high + sample.low) / 2))
     return found
+
+
+def matched(words, edges, name):
+    """Check each word pair against the edge pair that it counted, within one count a width."""
+    for word in words:
+        nearest = min(edges, key=lambda edge: abs(edge.time - word.time), default=None)
+        where = f"{name}: the word pair at {1e6 * word.time:.3f} us"
+        if nearest is None or abs(nearest.time - word.time) > (word.high + word.low) / 4:
+            raise MeasureError(f"{where} has no edge pair")
+        for kind in ("high", "low"):
+            counted, measured = getattr(word, kind) / CLOCK_PERIOD, getattr(nearest, kind) / CLOCK_PERIOD
+            if abs(counted - measured) > 1.5:
+                raise MeasureError(f"{where} counts {counted:.0f} for its {kind} width, where the edges give {measured:.1f}")
 
 
 def crossings(times, values, threshold):
@@ -252,6 +266,7 @@ def convert(folder, vdd, b):
 
         # same window on the counted words
         words = enough(counted_pairs(folder / f"convert_{name}_words.vcd", name, start, stop, b), f"convert_{name}", "word")
+        matched(words, samples, f"convert_{name}")
         decoded = sum(sample.x for sample in words) / len(words)
         print(f"word_pairs_{name} = {len(words)}")
         print(f"err_word_pct_fs = {100 * (decoded - share * b) / b:.5f}")

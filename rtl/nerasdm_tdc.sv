@@ -85,7 +85,8 @@ module nerasdm_tdc (
             capture      <= '0;
             capture_full <= 1'b0;
         end else if (emit) begin
-            capture      <= {asdm_last, width, fresh, !edge_seen, lost};
+            // A word that replaces a saturated one carries on its half-period, so it is partial.
+            capture      <= {asdm_last, width, fresh || (lost && capture.saturated), !edge_seen, lost};
             capture_full <= 1'b1;
         end else if (move) begin
             capture_full <= 1'b0;

@@ -201,30 +201,45 @@ def test_convert_prints_the_word_error_beside_the_edge_error(tmp_path, capsys):
 KNOWN_COUNTS = {"minus": (102, 298), "zero": (202, 198), "plus": (302, 98)}
 
 
-def known_words(tmp_path, pairs=6, level=lambda level: level):
-    convert_case(tmp_path, pairs=8)
+def known_words(tmp_path, pairs=6, level=lambda level: level, slip=0, edge_pairs=None):
+    """OUT and the counted words of the known counts, the first word partial, the edges on the words' ends.
+
+    slip adds counts to the second high word, as a lost bit would.
+    """
     for name, (high, low) in KNOWN_COUNTS.items():
         words = [Word(level(0), 120, True)] + [Word(level(1), high), Word(level(0), low)] * pairs
-        ends = [0.5e-6 + CLOCK_PERIOD * sum(word.count for word in words[:index + 1]) for index in range(len(words))]
-        ends = [end + 60e-6 for end in ends]
+        words[1] = Word(words[1].level, words[1].count + slip)
+        ends = [60.5e-6 + CLOCK_PERIOD * sum(word.count for word in words[:index + 1]) for index in range(len(words))]
         write_words(tmp_path / f"convert_{name}_words.vcd", name, words, ends)
+        run(tmp_path / f"convert_{name}.txt", [(high * CLOCK_PERIOD, low * CLOCK_PERIOD)] * (edge_pairs or pairs), ends[0])
 
 
 def test_convert_words_give_the_known_error(tmp_path, capsys):
     known_words(tmp_path)
     measure.convert(tmp_path, VDD, B)
     found = figures(capsys)
-
-    # the zero run ends at 163 us, which leaves out its two pairs that end after it
-    assert [found[f"word_pairs_{name}"][0] for name in measure.CONVERT_INPUTS] == [6, 4, 6]
+    assert [found[f"word_pairs_{name}"][0] for name in measure.CONVERT_INPUTS] == [6, 6, 6]
     assert found["err_word_pct_fs"] == [pytest.approx(1.0, abs=1e-9)] * 3
-    assert found["err_pct_fs"] == [pytest.approx(0, abs=0.01)] * 3
+    assert found["err_pct_fs"] == [pytest.approx(1.0, abs=1e-6)] * 3
 
 
-def test_convert_words_with_swapped_levels_miss_the_known_error(tmp_path, capsys):
+def test_convert_words_with_swapped_levels_are_refused(tmp_path):
     known_words(tmp_path, level=lambda level: 1 - level)
+    with pytest.raises(measure.MeasureError, match="convert_minus: the word pair at .* (has no edge pair|counts 298 for its high)"):
+        measure.convert(tmp_path, VDD, B)
+
+
+@pytest.mark.parametrize("slip", [4, -4, 2])
+def test_convert_words_that_differ_from_the_edges_are_refused(tmp_path, slip):
+    known_words(tmp_path, slip=slip)
+    with pytest.raises(measure.MeasureError, match=f"counts {102 + slip} for its high width, where the edges give 102.0"):
+        measure.convert(tmp_path, VDD, B)
+
+
+def test_convert_words_within_one_count_of_the_edges_pass(tmp_path, capsys):
+    known_words(tmp_path, slip=1)
     measure.convert(tmp_path, VDD, B)
-    assert figures(capsys)["err_word_pct_fs"] == pytest.approx([99.0, -1.0, -101.0], abs=1e-9)
+    assert len(figures(capsys)["err_word_pct_fs"]) == 3
 
 
 def test_convert_words_take_the_edge_window(tmp_path, capsys):
@@ -236,7 +251,7 @@ def test_convert_words_take_the_edge_window(tmp_path, capsys):
 
 
 def test_convert_needs_three_settled_word_pairs(tmp_path):
-    known_words(tmp_path, pairs=2)
+    known_words(tmp_path, pairs=2, edge_pairs=6)
     with pytest.raises(measure.MeasureError, match="convert_minus: 2 settled word pairs from 50 us after PD release, 3 needed"):
         measure.convert(tmp_path, VDD, B)
 

@@ -308,6 +308,14 @@ module nerasdm_tdc_tb;
         add_control(EVENT_STALL_ON, fall + 500 * CLOCK_PS + 17_000);
         add_control(EVENT_STALL_OFF, fall + 3500 * CLOCK_PS + 17_000);
 
+        // reader stall across a saturated high and the rest of that high
+        for (int i = 0; i < 3; i++) add_pair(0.0);
+        rise = cursor;
+        add_stopped(1500 * CLOCK_PS + 13_300, 200 * CLOCK_PS + 7_700);
+        add_control(EVENT_STALL_ON, rise - 100 * CLOCK_PS + 9_000);
+        add_control(EVENT_STALL_OFF, rise + 1510 * CLOCK_PS + 9_000);
+        add_pair(0.0);
+
         // reset inside a stopped high
         rise = cursor;
         add_stopped(2200 * CLOCK_PS + 40_100, 600 * CLOCK_PS + 8_800);
@@ -589,6 +597,7 @@ module nerasdm_tdc_tb;
         end
         if (emit >= 0) begin
             overrun_of[emit] = lost;
+            if (lost && saturated_of[capture_word]) partial_of[emit] = 1'b1;
             capture_word = emit;
             capture_full = 1'b1;
             if (lost) lost_words++;

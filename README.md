@@ -229,7 +229,7 @@ PD input and its RDY enables the block, and every block drives its real next sta
 | integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 4.78 uA | 3.82 uA | 6.65 uA |
 | effective R C (kappa_us) | ramp | 9.52 us | 11.62 us | 7.70 us |
 | kick of X at release (x_low_mv) | ramp | -59 mV | -77 mV | -62 mV |
-| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.1 mV |
+| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.0 mV |
 | delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 206, 220 ns | 261, 257 ns | 163, 200 ns |
 | dead time (dead_dn_ns, dead_up_ns) | hysteresis | 11.7, 9.6 ns | 19.0, 15.7 ns | 8.2, 6.8 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
@@ -304,7 +304,8 @@ misses the slower loop, and model_period catches it at -5.7 to -7.0%.
 20 MHz in 10 bits into a capture register and then a double-buffered output register with a valid flag that ack
 clears. The first word after reset or PD is partial. At 1023 counts it emits a saturated word with the present
 level and restarts. A word that arrives while the capture register still holds one that could not move replaces
-it and carries overrun, so the decoder never pairs across the lost words. Its ports and word format are in the
+it and carries overrun, so the decoder never pairs across the lost words. Where the replaced word was saturated,
+the new word is also partial, because it carries on a half-period whose start was lost. Its ports and word format are in the
 datasheet.
 
 | Bench | What it runs | Figure |
@@ -318,7 +319,8 @@ without the move term, so a word that arrives in the cycle in which the captured
 nothing was lost. The logic bench catches it with 2 failures.
 
 The convert bench counts the converter's OUT with `nerasdm_tdc` through ngspice's d_cosim and Icarus, and prints
-the word-decoded error (err_word_pct_fs) beside the edge-decoded one at each input. The counting runs after the
+the word-decoded error (err_word_pct_fs) beside the edge-decoded one at each input. Each settled word pair must
+match the edge pair that it counted within one count a width, or the bench fails. The counting runs after the
 converter's three runs in the same ngspice run, on the recorded PD and OUT, in a circuit of its own
 (`benches/convert_counting.sp`) with a 20 MHz clock of 3 ns edges through 1 kOhm into 50 fF. It does not run
 inside the converter's own transient, because a 20 MHz clock there took the zero-input run from 14.7 to 334 s at
