@@ -6,7 +6,8 @@ the worst corner and recomputing its budgets. Each finding below was checked aga
 the loop equations and the plan was changed. The last column names the test or run that shows the fix.
 A second review of the plan added cases 14 and 15. A later review of the first cut ran and read the
 decoder, the measurements and the benches, and added cases 16 to 22. A review of the changed OTA and of
-the drawn core, made on the extracted netlist, added the cases from 23 on. Figures in the failing
+the drawn core, made on the extracted netlist, added cases 23 to 27, and a review of the counting logic,
+the model and their benches added the cases from 28 on. Figures in the failing
 cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
@@ -245,3 +246,27 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - minor
      - The port table gives the peak and the mean with the worst case.
      - none, a calculation from the resistor values
+   * - 28
+     - A reader stall across a saturated high loses the saturated word. The rest of that high, 477
+       counts with overrun set, pairs with the next low, and the decoder gives 0.25 V at zero input.
+     - moderate
+     - A word that replaces a lost saturated word is marked partial, so its pair is dropped.
+     - logic bench (the stall across a saturated high)
+   * - 29
+     - The convert bench never compared the counted words with the edges, and a run whose words at
+       slow_cold were 4 counts short in every word with bit 2 set passed.
+     - moderate
+     - Each settled word pair must match its edge pair within one count a width, or the bench fails.
+     - convert bench; tests of the word path
+   * - 30
+     - The datasheet named the signoff run as the source of word-decoded errors that came from a later
+       run, and that signoff run was older than the tree.
+     - minor
+     - Every figure of the datasheet and the README comes from the runs of the final tree.
+     - none, documents only
+   * - 31
+     - The model's r_in is Z's load, Rf with the Ra and Rb divider, but it also loads VIN, where only
+       Rin is. The input moves by about 0.025% FS at 0.5b.
+     - minor
+     - The datasheet says so. No row is affected.
+     - model_duty
