@@ -158,7 +158,7 @@ Characteristics
 
 The schematic columns come from ``make schematic``
 (``signoff sim signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot``), with no layout and no wire
-loads. The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make test``, with the drawn core
+loads. That run ends with an error status, because it prints period_typical as missed on the schematic. The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make test``, with the drawn core
 extracted and the bias block as its schematic. signoff's own tables mark these figures "on the schematic", because
 the bias is not drawn. The model columns come from ``make model-figures``, which fits the model to the extracted
 blocks and runs the macro's own convert, wake and linearity benches on it, and, for SNDR, from the sndr bench of
@@ -197,7 +197,7 @@ mismatch, the OTA loop and the bias start-up).
      - 0.023%
      - 0.081%
      - 0.0016%
-     - 0.0039%
+     - 0.0040%
      - 0.0016%
      - 0.0068%
      - 0.0038%
@@ -293,22 +293,22 @@ mismatch, the OTA loop and the bias start-up).
    * - model_period, model less transistors, period at zero input
      - within 2%
      - 0.50%
-     - 0.36%
-     - 0.60%
-     - 0.04%
-     - -0.02%
-     - 0.27%
+     - 0.37%
+     - 0.61%
+     - 0.07%
+     - 0.00%
+     - 0.30%
      -
      -
      -
    * - model_duty, model less transistors, duty at +0.5b and -0.5b
      - within 1% FS
-     - -0.006, 0.040%
-     - -0.027, 0.040%
-     - -0.023, 0.057%
-     - -0.041, 0.042%
-     - -0.021, 0.055%
-     - -0.033, 0.063%
+     - -0.011, 0.043%
+     - -0.016, 0.041%
+     - -0.020, 0.059%
+     - -0.043, 0.044%
+     - -0.018, 0.055%
+     - -0.029, 0.064%
      -
      -
      -
@@ -320,9 +320,9 @@ mismatch, the OTA loop and the bias start-up).
      -
      -
      -
-     - 58.3 dB
-     - 58.6 dB
-     - 57.4 dB
+     - 58.0 dB
+     - 58.0 dB
+     - 56.5 dB
    * - core_conversion_error, the drawn core's own configuration
      - within 2% FS
      -
@@ -345,7 +345,7 @@ Notes on the table:
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
-  columns fit the model to the schematic blocks. The schematic model run gave 57.4, 59.0 and 57.3 dB of SNDR.
+  columns fit the model to the schematic blocks. The schematic model run gave 57.5, 58.8 and 56.7 dB of SNDR.
 - The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
   row binds it, but the convert bench fails if a settled word differs from its edges by more than one count.
 
@@ -372,7 +372,7 @@ word, and never pairs across an overrun.
    * - Check
      - Figure
      - Limit
-   * - self-checking bench in Icarus, 1,327 words from random inputs across full scale, with reader stalls,
+   * - self-checking bench in Icarus, 1,337 words from random inputs across full scale, with reader stalls,
        PD and reset in mid-word and a stopped output, every word and flag compared (logic_bench)
      - 0 failures
      - 0
@@ -383,10 +383,10 @@ word, and never pairs across an overrun.
      - 0
      - 0
    * - worst setup slack at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate (flow_setup_slack)
-     - 4.266 ns
+     - 4.271 ns
      - at least 0
    * - worst hold slack at the same corners (flow_hold_slack)
-     - 0.101 ns
+     - 0.105 ns
      - at least 0
 
 The routed block is 80 um square with 47 flops. The kit's sky130hd Liberty stops at 1.95 V, so the fast corner is
@@ -467,7 +467,7 @@ corner, takes the parameters below from them, then simulates the model and the t
 The sndr bench also runs .noise on the transistor integrator at each corner. The input-referred noise over 1 Hz
 to 1 kHz, 21 uV rms at tt, is injected at VIN as seeded Gaussian steps every 2 us. This is an estimate, because
 ngspice's devices are silent in a transient. The SNDR is the mean of the signal and noise powers over 20 phases
-of the counting clock, and a run at half the time step agrees within 0.5 dB at every corner.
+of the counting clock, and a run at half the time step agrees within 0.75 dB at every corner.
 
 Curves
 ------

@@ -35,7 +35,8 @@ on the extracted core with the bias block as its schematic, in the run `signoff 
 `make test` on 2026-12-20 on this tree, which ended SIGNOFF PASS with its four planted faults caught. signoff's
 own table marks these figures "on the schematic" because the bias is one. The schematic columns come from
 `make schematic` of the same day (`signoff sim signoff/nerasdm.toml ... --schematic --corner
-tt,slow_cold,fast_hot`): the same transistors without any layout and without wire loads. The typical corner is
+tt,slow_cold,fast_hot`): the same transistors without any layout and without wire loads. That run ends with an
+error status, because it judges period_typical on the schematic, where it is 18.84 us. The typical corner is
 tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff, 1.98 V,
 85 C with low ones.
 
@@ -45,20 +46,20 @@ tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors
 | conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.122% | -0.144% | 0.150% | 0.163% | -0.159% | 0.177% | met |
 | wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
 | wake_up_fast (stretch) | at most 25 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
-| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.048% | 0.023% | 0.081% | 0.0016% | 0.0039% | 0.0016% | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.048% | 0.023% | 0.081% | 0.0016% | 0.0040% | 0.0016% | met |
 | active_current, VDD at zero input | at most 20 uA, tt | 9.47 uA | | | 9.53 uA | | | met |
 | powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 46.3 nA | 52.2 nA | 56.3 nA | 57.9 nA | 57.3 nA | met |
 | duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.87 to 0.81% | -0.92 to 0.78% | -0.84 to 0.82% | -0.87 to 0.79% | -0.94 to 0.78% | -0.84 to 0.79% | met |
 | integrator_phase_margin, lowest of three load currents | at least 60 deg | 80.4 deg | 84.7 deg | 75.6 deg | 74.4 deg | 79.0 deg | 69.4 deg | met |
 | bias_startup, reference current within 5% | at most 10 us | 1.11 us | 1.02 us | 0.88 us | 1.11 us | 1.02 us | 0.88 us | met |
-| model_period, model less transistors at zero input | within 2% | 0.50% | 0.36% | 0.60% | 0.04% | -0.02% | 0.27% | met |
-| model_duty, model less transistors at +0.5b, -0.5b | within 1% FS | -0.006, 0.040% | -0.027, 0.040% | -0.023, 0.057% | -0.041, 0.042% | -0.021, 0.055% | -0.033, 0.063% | met |
-| sndr (stretch), on the model | at least 44 dB | 57.4 dB | 59.0 dB | 57.3 dB | 58.3 dB | 58.6 dB | 57.4 dB | met |
+| model_period, model less transistors at zero input | within 2% | 0.50% | 0.37% | 0.61% | 0.07% | 0.00% | 0.30% | met |
+| model_duty, model less transistors at +0.5b, -0.5b | within 1% FS | -0.011, 0.043% | -0.016, 0.041% | -0.020, 0.059% | -0.043, 0.044% | -0.018, 0.055% | -0.029, 0.064% | met |
+| sndr (stretch), on the model | at least 44 dB | 57.5 dB | 58.8 dB | 56.7 dB | 58.0 dB | 58.0 dB | 56.5 dB | met |
 | logic_bench, failures of the self-checking bench | 0 | | | | 0 | | | met |
 | logic_reset, unknown outputs of the reset test | 0 | | | | 0 | | | met |
 | flow_violations, routing DRC and antenna | 0 | | | | 0 | | | met |
-| flow_setup_slack, worst of slow and fast with 5% derate | at least 0 | | | | 4.266 ns | | | met |
-| flow_hold_slack, the same | at least 0 | | | | 0.101 ns | | | met |
+| flow_setup_slack, worst of slow and fast with 5% derate | at least 0 | | | | 4.271 ns | | | met |
+| flow_hold_slack, the same | at least 0 | | | | 0.105 ns | | | met |
 | core_conversion_error, the core's own configuration | within 2% FS | | | | 0.163% | -0.159% | 0.177% | met |
 
 CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
@@ -316,7 +317,7 @@ datasheet.
 
 `benches/logic/run.py` compiles and runs either bench in its run folder. The logic's planted fault takes overrun
 without the move term, so a word that arrives in the cycle in which the captured word moves is flagged although
-nothing was lost. The logic bench catches it with 2 failures.
+nothing was lost. The logic bench catches it with 3 failures.
 
 The convert bench counts the converter's OUT with `nerasdm_tdc` through ngspice's d_cosim and Icarus, and prints
 the word-decoded error (err_word_pct_fs) beside the edge-decoded one at each input. Each settled word pair must
@@ -369,23 +370,23 @@ After the flow, `flow/report.tcl` loads `6_final.odb` with both corners, the SDC
 parasitics (`6_final.spef`, from OpenRCX with the platform's one rule set) and prints the figures below. It stops
 with an error when the detailed router's report (`5_route_drc.rpt`) or its log's final count is missing or the two
 disagree, when `check_setup` finds an unconstrained path, or when a net lacks parasitics. These figures come from
-`make flow` and from `signoff sim signoff/nerasdm.toml flow` on 2026-12-20, which gave the same numbers. signoff
-labels that run tt, and the script times its own two corners. Each run took 2 to 2.5 minutes on 2 cores.
+the flow bench of `signoff run signoff/nerasdm.toml` in `make test` on 2026-12-20 on this tree. signoff labels
+that run tt, and the script times its own two corners. A run takes 2 to 2.5 minutes on 2 cores.
 
 | Figure | Printed as | Value | Limit |
 |---|---|---|---|
 | routing DRC violations after detailed routing | route_violations | 0 | |
 | antenna violations (`check_antennas`) | antenna_violations | 0 | |
 | sum of the two | violations | 0 | at most 0 |
-| setup slack at slow, recovery included | setup_slack_slow_ns | 4.266 ns | |
-| setup slack at fast, recovery included | setup_slack_fast_ns | 4.808 ns | |
-| worst setup slack | setup_slack_ns | 4.266 ns | at least 0 |
-| hold slack at slow, removal included | hold_slack_slow_ns | 0.576 ns | |
-| hold slack at fast, removal included | hold_slack_fast_ns | 0.101 ns | |
-| worst hold slack | hold_slack_ns | 0.101 ns | at least 0 |
+| setup slack at slow, recovery included | setup_slack_slow_ns | 4.271 ns | |
+| setup slack at fast, recovery included | setup_slack_fast_ns | 4.811 ns | |
+| worst setup slack | setup_slack_ns | 4.271 ns | at least 0 |
+| hold slack at slow, removal included | hold_slack_slow_ns | 0.570 ns | |
+| hold slack at fast, removal included | hold_slack_fast_ns | 0.105 ns | |
+| worst hold slack | hold_slack_ns | 0.105 ns | at least 0 |
 
-The worst setup slack is that of the 5 ns bound on asdm and pd. Paths on clk have 30.8 ns of setup slack at the
-slow corner. The worst hold slack is the synchronizer's direct path from the first to the second flop at the fast
+The worst setup slack is that of the 5 ns bound on asdm and pd. Paths on clk have more than 30 ns of setup slack
+at the slow corner. The worst hold slack is the synchronizer's direct path from the first to the second flop at the fast
 corner. The block is 80.06 um square with 47 flops, and the flow added 4 hold buffers. Only the router's DRC and
 the antenna check judge the layout. No full DRC deck or LVS is run on it, because the flow's `make lvs` fails as
 installed. The picture above is made by `$PYTHON_EXE layout/plot_layout.py
