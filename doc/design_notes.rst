@@ -288,7 +288,8 @@ SNDR that moved by 5 dB with the time step
    5 ns steps on one record. The 50 ns counting dominates the noise, and its pattern depends on
    where each edge falls between clock edges. The sndr bench now averages the signal and noise
    powers over 20 clock phases, as an asynchronous clock would, and the two steps then agree
-   within 0.5 dB at every corner.
+   within 0.75 dB at every corner (0.59, 0.24 and 0.74 dB at tt, slow_cold and fast_hot in the
+   signoff run of make test).
 
 Decoder refused a partial word of the same level
    The logic bench found that after PD or reset the first word, which is partial, can have the
