@@ -33,7 +33,7 @@ the input of one pulse pair decodes as
    x = b (high - low)/(high + low).
 
 The period at zero input is 20 us at tt. Full scale is x from -0.5b to +0.5b (duty 25% to 75%), where the
-half-periods run from 6.8 to 20.4 us at tt. Comparator and driver delays and the OTA's bandwidth lengthen both
+half-periods run from 6.8 to 20.5 us at tt. Comparator and driver delays and the OTA's bandwidth lengthen both
 widths of a pair in proportion, so they move the period but not the duty cycle.
 
 PD high turns the bias off, shorts the integrating capacitor, opens Rin, parks Z at VCM and holds OUT low. At PD
@@ -404,7 +404,7 @@ Verilog-A model
 with kappa dy/dt = -(x + z), after a first-order lag for the OTA and with a finite gain. The Schmitt trigger is a
 regenerative state q, with tau dq/dt = tanh(g (q - w y/delta)) - q, whose folds lie at plus and minus delta. A
 lag for each edge direction gives the comparator and driver delay, and the driver connects Z to VREFP or VREFN
-through its on-resistance. PD holds Y at mid-scale and OUT low, and RDY follows PD after t_ready. The model has
+through its on-resistance. PD holds Y at mid-scale and OUT low at once, and RDY rises t_ready after PD release. The model has
 no events, and it bounds its own time step near each threshold, so that its edges do not move with the
 simulator's step.
 
