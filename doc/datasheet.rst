@@ -119,8 +119,8 @@ Pins
 Operating conditions
 --------------------
 
-The figures below are given at three corners. Each figure in this datasheet was simulated on 2026-12-20 on the
-tree that holds this document.
+The figures below are given at three corners. Each figure in this datasheet was simulated on 2026-12-20, on
+the tree that holds this document unless a note names another run.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,8 @@ Notes on the table:
   SIGNOFF PASS. period_typical binds at tt only. The schematic period of 18.84 us lies below it, because the
   resistors are sized for the drawn core and its extracted capacitance (about 0.4 pF across the integrating
   capacitor).
-- The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
+- The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``, run on 2026-12-20 before the
+  model and the counting logic were added, with the same circuits and offset bench. CI runs the offset bench at
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic

@@ -117,8 +117,10 @@ recovers within 1 us and is part of every wake-up figure.
 
 ## Corner mismatch and crossing runs
 
-Two more runs are make targets that CI does not call. Each was run once on 2026-12-20 on this tree, with the
-core extracted.
+Two more runs are make targets that CI does not call. Each was run once on 2026-12-20 with the core extracted,
+before the model and the counting logic were added. The circuits and the offset bench are the same since. The
+ramp and hysteresis benches have gained figures and the convert bench its word count since, and the figures
+below are of the parts that did not change.
 
 `make offset-corners` runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and fast_hot
 (`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same bench at
