@@ -301,13 +301,35 @@ def test_convert_needs_the_words_of_its_own_channel(tmp_path):
         measure.convert(tmp_path, VDD, B)
 
 
-def test_eprvcd_word_file_of_known_duty():
-    taken = measure.read_word_trace(CASES / "words_eprvcd.vcd", "plus")
+def eprvcd_words(path):
+    """Words of the plus channel in the layout of ngspice's eprvcd, ack 4 cycles after each ending edge.
+
+    The file is written by the test, because a committed waveform file is not kept in the project.
+    """
+    signals = ["ack", "valid", "level"] + [f"count{bit}" for bit in range(9, -1, -1)] + ["partial", "saturated", "overrun"]
+    codes = {signal: chr(33 + index) for index, signal in enumerate(signals)}
+    lines = ["$comment in the layout of the eprvcd command of ngspice 45 $end", "$timescale 1 ps $end"]
+    lines += [f"$var wire 1 {code} {signal}_plus $end" for signal, code in codes.items()]
+    lines += ["$enddefinitions $end", "$dumpvars"] + [f"0{code}" for code in codes.values()] + ["$end"]
+    end = 2.2e-6
+    for level, count, partial in [(0, 30, 1)] + [(1, 400, 0), (0, 133, 0)] * 3:
+        end += CLOCK_PERIOD * count if not partial else 0
+        fields = {"valid": 1, "level": level, "partial": partial} | {f"count{bit}": count >> bit & 1 for bit in range(10)}
+        lines += [f"#{round((end + 3 * CLOCK_PERIOD) * 1e12)}"] + [f"{value}{codes[signal]}" for signal, value in fields.items()]
+        lines += [f"#{round((end + 4 * CLOCK_PERIOD) * 1e12)}", f"1{codes['ack']}"]
+        lines += [f"#{round((end + 5 * CLOCK_PERIOD) * 1e12)}", f"0{codes['ack']}", f"0{codes['valid']}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_eprvcd_word_file_of_known_duty(tmp_path):
+    path = eprvcd_words(tmp_path / "words_eprvcd.vcd")
+    taken = measure.read_word_trace(path, "plus")
     words = [word for word, _ in taken]
     assert words[0] == Word(0, 30, partial=True)
     assert words[1:] == [Word(1, 400), Word(0, 133)] * 3
     assert taken[1][1] == pytest.approx(22.2e-6 + measure.READ_LATENCY * CLOCK_PERIOD)
-    samples = measure.counted_pairs(CASES / "words_eprvcd.vcd", "plus", 0.0, 1.0, B)
+    samples = measure.counted_pairs(path, "plus", 0.0, 1.0, B)
     assert [sample.x for sample in samples] == [pytest.approx(B * 267 / 533)] * 3
 
 
