@@ -4,7 +4,6 @@
 #   python3 doc/plots.py --run build/signoff/nerasdm/spec --currents build/currents/spec --out doc
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -16,19 +15,18 @@ import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from nerasdm.measure import linearity_points, read_trace  # noqa: E402
+from nerasdm.model import figures_in  # noqa: E402
 
 CORNERS = {"tt": (1.8, "tab:blue"), "slow_cold": (1.62, "tab:green"), "fast_hot": (1.98, "tab:red")}
 B = 0.6
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
 
 
 def figure_from_log(path, name):
     """One figure printed in a run log as 'name = value'."""
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) == name:
-            return float(match.group(2))
-    raise SystemExit(f"error: {path} prints no {name}")
+    figures = figures_in(Path(path).read_text(errors="replace"))
+    if name not in figures:
+        raise SystemExit(f"error: {path} prints no {name}")
+    return figures[name]
 
 
 def save(figure, out, name):

@@ -12,6 +12,7 @@ from .decode import CLOCK_PERIOD, DecodeError, Edge, Word, decode_edges, decode_
 
 # Run lengths and windows, shared with the decks
 CONVERT_INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
+DUTY_SPAN = 0.5
 WAKE_CASES = {"minus": 1, "zero": 1, "plus": 1, "pulse": 2}
 LINEARITY_PAIRS = 4
 LINEARITY_STEPS = 9
@@ -364,7 +365,7 @@ def linearity(folder, vdd, b):
 def offset(folder, vdd, b):
     """Duty cycle at zero input less 50%, in percent of the full-scale duty span of 0.5."""
     samples = settled(folder, "offset", vdd, b)
-    print(f"duty_offset_pct_fs = {100 * (duty(samples) - 0.5) / 0.5:.5f}")
+    print(f"duty_offset_pct_fs = {100 * (duty(samples) - 0.5) / DUTY_SPAN:.5f}")
 
 
 BENCHES = {"convert": convert, "wake": wake, "linearity": linearity, "offset": offset}

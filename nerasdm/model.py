@@ -9,7 +9,7 @@ from pathlib import Path
 
 from . import measure
 from .decode import DecodeError
-from .measure import MeasureError, duty, settled
+from .measure import CONVERT_INPUTS, DUTY_SPAN, MeasureError, duty, settled
 from .spectrum import SpectrumError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -30,8 +30,6 @@ PARAMETERS = {
     "r_on_n": ("hysteresis", "ron_n_kohm", 1e3),
     "r_in": ("hysteresis", "r_load_kohm", 1e3),
 }
-INPUTS = {"minus": -0.5, "zero": 0.0, "plus": 0.5}
-DUTY_SPAN = 0.5
 
 
 class ModelError(RuntimeError):
@@ -120,6 +118,11 @@ def simulate(run, deck):
     for marker in ("failed!", "Error:", "no such vector", "simulation(s) aborted"):
         if marker in text:
             raise ModelError(f"{deck.name}: '{marker}' in {log}")
+    return figures_in(text)
+
+
+def figures_in(text):
+    """The figures that a run printed as 'name = value', the last value of each name."""
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
@@ -163,7 +166,7 @@ def swap_in_model(body, values):
 def loop_figures(run, prefix, vdd, b):
     """Period at zero input and duty at each input, from settled pairs."""
     result = {}
-    for name in INPUTS:
+    for name in CONVERT_INPUTS:
         samples = settled(run, f"{prefix}_{name}", vdd, b)
         result[name] = duty(samples)
         if name == "zero":
