@@ -258,6 +258,13 @@ Threshold read at OUT instead of at S
    counts them twice. The bench now also reads Y where S crosses VCM (delta_s_mv, 300.1 mV), and
    the model takes that threshold with the delays after it.
 
+Model bench without the integrator's network
+   The first model bench stopped with 'unknown subckt' on nerasdm_integrator_network in the
+   hysteresis deck. The corner's netlist of a drawn block holds its extracted subcircuit alone,
+   and signoff adds the schematic subcircuits that a plain deck still needs, which a command
+   bench must do itself. The model bench now writes each deck with the schematic subcircuits
+   that the netlist lacks.
+
 Operating point of the model singular with PD low
    An ideal integrator has no DC solution, and ngspice reported a singular matrix at the model's Y
    and Z in a deck that starts with PD low. The model now has the OTA's finite gain (a0, 80 dB) as
