@@ -20,27 +20,31 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # Whole converter at the typical corner: period, duty and decoded input
-run: setup cosim
+run: setup layout osdi cosim
 	signoff sim $(CONFIG) convert --corner tt
 
-# Core layout from its script, in build/layout
-BLOCKS := nerasdm_integrator nerasdm_schmitt nerasdm_driver
-LAYOUT := build/layout/nerasdm_core.gds $(BLOCKS:%=build/layout/%.gds)
+# Layouts from their scripts, in build/layout
+# Each cell is drawn in a Magic session of its own, because Magic drops the resistor implant from a
+# generated cell that it writes a second time in one session. A parent reads its blocks' saved views.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := nerasdm_integrator nerasdm_schmitt nerasdm_driver nerasdm_bias
+LAYOUT := $(LEAVES:%=build/layout/%.gds) build/layout/nerasdm_core.gds build/layout/nerasdm.gds
 
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/nerasdm_core.tcl $(wildcard cells/*.sp)
-	rm -rf build/layout
-	mkdir -p build/layout
-	cd build/layout && $(MAGIC) ../../layout/nerasdm_core.tcl > magic.log 2>&1 < /dev/null || { tail -20 magic.log; exit 1; }
-	@grep -E '^(drawing|nerasdm|wrote|error)' build/layout/magic.log
-	@grep -q '^wrote' build/layout/magic.log
-	@for block in $(BLOCKS); do \
-		(cd build/layout && echo "load $$block; gds write $$block.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1) || exit 1; \
-		test -s build/layout/$$block.gds || { echo "error: no $$block.gds"; exit 1; }; \
-	done
-	test -s build/layout/nerasdm_core.gds
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.mag
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null || { tail -20 $*.log; exit 1; }
+	@grep -E '^(drawing|wrote|error)' build/layout/$*.log
+	@test -s $@ || { echo "error: no $@"; exit 1; }
+
+build/layout/nerasdm_integrator.gds: cells/nerasdm_integrator.sp cells/nerasdm_ota.sp
+build/layout/nerasdm_schmitt.gds: cells/nerasdm_schmitt.sp
+build/layout/nerasdm_driver.gds: cells/nerasdm_driver.sp
+build/layout/nerasdm_bias.gds: cells/nerasdm_bias.sp
+build/layout/nerasdm_core.gds: cells/nerasdm_core.sp $(LEAVES:%=build/layout/%.gds)
+build/layout/nerasdm.gds: cells/nerasdm.sp build/layout/nerasdm_core.gds build/layout/nerasdm_bias.gds
 
 # Verilog-A model, compiled for ngspice's OSDI
 MODEL := build/model/nerasdm.osdi

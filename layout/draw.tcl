@@ -1,0 +1,116 @@
+# Drawing primitives
+
+# Coordinates in um, on the 5 nm grid
+proc um {value} { return [format %.3fum [expr {round($value * 200.0) / 200.0}]] }
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Contact or via centred at x y; Magic paints both of its metals
+proc via_at {layer x y width {height ""}} {
+    if {$height eq ""} { set height $width }
+    set half_x [expr {$width / 2.0}]
+    set half_y [expr {$height / 2.0}]
+    paint_box $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# Vias of the sizes that pass DRC here, stacked from metal1 up to the named metal
+proc stack {x y top} {
+    via_at via1 $x $y 0.26 0.32
+    if {$top eq "metal2"} return
+    via_at via2 $x $y 0.4
+    if {$top eq "metal3"} return
+    via_at via3 $x $y 0.5
+}
+
+# Manhattan wire of one width through the points x1 y1 x2 y2 ...
+proc wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        if {$x1 != $x2 && $y1 != $y2} { error "wire on $layer bends diagonally at $x1 $y1" }
+        paint_box $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+# Labelled port on metal
+proc pin {net layer x1 y1 x2 y2} {
+    paint_box $layer $x1 $y1 $x2 $y2
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make
+}
+
+# Rectangles of a generated cell by layer, in um about the cell's own origin
+proc cell_rects {def} {
+    global parsed
+    if {![info exists parsed]} { set parsed {} }
+    if {[dict exists $parsed $def]} { return [dict get $parsed $def] }
+    writeall force $def
+    set stream [open $def.mag]
+    set rects {}
+    set layer ""
+    foreach line [split [read $stream] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[lindex $line 0] eq "rect" && $layer ne "checkpaint"} {
+            set scaled {}
+            foreach value [lrange $line 1 4] { lappend scaled [expr {$value / 200.0}] }
+            dict lappend rects $layer $scaled
+        }
+    }
+    close $stream
+    dict set parsed $def $rects
+    return $rects
+}
+
+proc bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach rect $rects {
+        lassign $rect a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc shifted {rects dx dy} {
+    set out {}
+    foreach rect [lsort -real -index 0 $rects] {
+        lassign $rect a b c d
+        lappend out [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    return $out
+}
+
+# Place a kit device from its generator with its lower left at x y; return its rectangles in place,
+# by layer, each list sorted by x
+proc generate {instance model x y parameters} {
+    box [um $x] [um $y] [um $x] [um $y]
+    set defaults [sky130::${model}_defaults]
+    foreach {key value} $parameters { dict set defaults $key $value }
+    magic::gencell sky130::$model $instance {*}$defaults
+
+    # Some generated cells land off the box, so move each one to its place
+    select cell $instance
+    move to [um $x] [um $y]
+    set rects [cell_rects [instance list celldef $instance]]
+    set all {}
+    dict for {layer list} $rects { lappend all {*}$list }
+    lassign [bounds $all] x1 y1
+    set placed {}
+    dict for {layer list} $rects { dict set placed $layer [shifted $list [expr {$x - $x1}] [expr {$y - $y1}]] }
+    return $placed
+}
+
+# Place a saved cell with its lower left at x y; return its bounds in place
+proc place {cell instance x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    select cell [getcell $cell child ll]
+    identify $instance
+    select cell $instance
+    lassign [box values] a b c d
+    return [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
+}
