@@ -6,17 +6,38 @@ XMenp en PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 
 XMenn en PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * reference core
+* Each drawn unit is an instance of its own, so that every unit gets its own mismatch draw.
 XMdiode_n gate_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1 $ weak inversion at 0.25 uA
-XMratio_n gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 m=1 $ 8 times the diode, so the resistor drops n Vt ln 8
-XRdegen degen VSS VSS sky130_fd_pr__res_high_po w=0.35 l=264 $ about 258 kOhm, sets 0.25 uA a branch
+* ratio device, 8 times the diode, so the resistor drops n Vt ln 8
+XMratio_n1 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n2 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n3 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n4 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n5 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n6 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n7 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMratio_n8 gate_p gate_n degen VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+* about 258 kOhm in eight equal segments, sets 0.25 uA a branch
+XRdegen1 degen degen1 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen2 degen1 degen2 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen3 degen2 degen3 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen4 degen3 degen4 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen5 degen4 degen5 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen6 degen5 degen6 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen7 degen6 degen7 VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
+XRdegen8 degen7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=32.14
 XMmirror_p gate_n gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XMdiode_p gate_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
-* outputs, twice the branch current
-XMout_ota IBOTA gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMout_cmp IBCMP gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMout_spare1 IBSP1 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
-XMout_spare2 IBSP2 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1
+* outputs, twice the branch current, two units each
+XMout_ota_a IBOTA gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_ota_b IBOTA gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_cmp_a IBCMP gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_cmp_b IBCMP gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_spare1_a IBSP1 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_spare1_b IBSP1 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_spare2_a IBSP2 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
+XMout_spare2_b IBSP2 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
 * power-down clamps
 * Every logic and switch device is 1 um long, because minimum-length gates leak tens of nA each at fast_hot.
@@ -35,6 +56,9 @@ XMnor_det_n kick sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 * The node rises once the PMOS copy outruns a half-size NMOS copy.
 XMsense_p sense gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMsense_n sense gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+* The capacitor holds the node low while the supply ramps. Without it the node settles between the two
+* copies' leakage (0.86 V at tt) and the injector never fires.
+XCsense sense VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 XMsense_reset sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * ready delay
@@ -48,14 +72,4 @@ XMrdy1_n delay_n delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 XMrdy2_p RDY delay_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1
 XMrdy2_n RDY delay_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
 
-* wire loads
-Cw1 en VSS 5f
-Cw2 gate_n VSS 5f
-Cw3 gate_p VSS 5f
-Cw4 degen VSS 5f
-Cw5 kick VSS 5f
-Cw6 nor_mid VSS 5f
-Cw7 sense VSS 5f
-Cw8 delay VSS 5f
-Cw9 delay_n VSS 5f
 .ends nerasdm_bias
