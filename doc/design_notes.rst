@@ -43,6 +43,23 @@ RDY held through a supply dip
    the core works, and the core is held again before the loop can start. A supply monitor of the
    chip is the proper guard, and a second channel sharing the bias should be checked against it.
 
+Output current 5% higher once split into drawn units
+   The single 16/2 output PMOS fell in another model bin than the 8/2 diode and carried 1.88 times
+   the branch current, not 2. Drawn as two 8/2 units a side, each output copies the diode exactly,
+   and with the ratio device as eight 8/2 units ib_ua rose from 0.506 to 0.532 uA at tt, from 0.417
+   to 0.434 uA at slow_cold and from 0.674 to 0.712 uA at fast_hot (startup bench on the schematic,
+   2026-12-21). The bias's current rows are set about the new values.
+
+No start-up after the supply ramp without wire loads
+   With the 5 fF wire load gone from the detector node, the drawn bias stayed at 1 to 3 pA after the
+   startup bench's 100 us supply ramp, on the schematic and on the extraction. At zero current the
+   detector node settles at 0.86 V at tt between the leakage of its two copies, so the NOR never
+   fires the injector; the load had held it low, and the drawn wiring gives only 3 fF. A 2 by 2 um
+   MIM capacitor (about 8 fF) on the node restores the start. The ramp needs at least 2.5 fF at tt,
+   and 3 and 4 um capacitors slowed the recovery from the supply dip at slow_cold to 7.35 us, so 2 um
+   is kept. The start still relies on that charge through the ramp, so a much slower ramp than the
+   bench's is not covered.
+
 OTA and integrator
 ------------------
 
