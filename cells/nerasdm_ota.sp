@@ -34,7 +34,12 @@ XM5A OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6
 XM5B OUT first VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=7 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=6
 
 * compensation
-XRZ first zero VSS sky130_fd_pr__res_high_po w=0.35 l=75.4 $ 76 kOhm, for 65 deg at ss with low passives. At 86 kOhm the crossover jumps past the zero to 3.2 MHz at fast_hot.
+* Rz is drawn as three segments of 24.48 um, which with their contact heads equal one of 75.4 um
+* (74 kOhm at tt). That gives 65 deg at ss with low passives. At 86 kOhm the crossover jumps past the
+* zero to 3.2 MHz at fast_hot.
+XRZ1 first zero1 VSS sky130_fd_pr__res_high_po w=0.35 l=24.48
+XRZ2 zero1 zero2 VSS sky130_fd_pr__res_high_po w=0.35 l=24.48
+XRZ3 zero2 zero VSS sky130_fd_pr__res_high_po w=0.35 l=24.48
 XCC zero OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, above the 1.2 pF gate load of the output stage
 
 * power-down gate tie
