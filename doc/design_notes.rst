@@ -222,6 +222,42 @@ Loop gain crossing at 90 Hz
    0 dB near 90 Hz, and the bench read its margin there. The path now runs through a 1 GH choke
    from Y to VIN, with VIN held at AC ground by 1 F, so it acts only at DC.
 
+Hand-drawn macro
+----------------
+
+The entries below were met while the blocks were drawn again by hand placement, each by a script of
+its own (``layout/nerasdm_bias.tcl``, ``nerasdm_integrator.tcl``, ``nerasdm_schmitt.tcl``,
+``nerasdm_driver.tcl``, ``nerasdm_core.tcl`` and ``nerasdm.tcl``), on 2026-12-21. The DRC and LVS
+figures are those of signoff on the block alone.
+
+Resistor strings open in LVS
+   A 0.26 um via1 whose centre lay off the 5 nm grid was written 0.255 um wide, and Magic drew no
+   cut in it, so whole resistor strings of the integrator were open. Via centres are now put on the
+   grid first.
+
+Device generators failed on a script's own proc
+   A Tcl proc named ``snap`` in the integrator's script replaced Magic's own command, which the kit's
+   generators call, and they stopped with "key pdiffc not known". The proc was renamed.
+
+Via enclosure errors on resistor pads
+   A via1 on a 0.25 um resistor pad broke the one-direction enclosure rules of metal1 and metal2
+   (Magic via.5a and met2.5, KLayout m2.5). Every such via is now 0.26 um with 0.26 by 0.32 um of
+   metal around it.
+
+Resistor length mismatch in LVS
+   signoff's LVS merges a series string and compares its total length within 1%, so a string one
+   segment short, or a resistor folded on the drawing alone, fails LVS as well as the extracted run.
+   The schematics list exactly the drawn segments: Rin and Rf as 17 segments of 55.08 um (an odd
+   count, so that each string begins at the switches and ends at the top), Rz as three of 24.48 um,
+   and the bias resistor as eight of 32.14 um.
+
+Metal4 over the MIM plates counted as capacitance
+   The first drawing contacted each MIM unit's top plate over its whole area, and Magic counted that
+   metal4 over the bottom plate's metal3: 437 fF between X and Y and 82 fF across the Miller
+   capacitor, where the top plate in fact shields them. Each top plate is now contacted along one
+   edge only (the generator's ``ccov``), which leaves 40 fF between X and Y and 4.4 fF across the
+   Miller capacitor, so the period no longer has to be centred between two netlists.
+
 Benches
 -------
 
