@@ -53,11 +53,15 @@ proc cell_rects {def} {
     set stream [open $def.mag]
     set rects {}
     set layer ""
+
+    # A cell without contacts is written in lambda, with no magscale line
+    set per_um 100.0
     foreach line [split [read $stream] \n] {
+        if {[lindex $line 0] eq "magscale"} { set per_um [expr {100.0 * [lindex $line 2] / [lindex $line 1]}] }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {[lindex $line 0] eq "rect" && $layer ne "checkpaint"} {
             set scaled {}
-            foreach value [lrange $line 1 4] { lappend scaled [expr {$value / 200.0}] }
+            foreach value [lrange $line 1 4] { lappend scaled [expr {$value / $per_um}] }
             dict lappend rects $layer $scaled
         }
     }
