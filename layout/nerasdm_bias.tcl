@@ -388,7 +388,7 @@ if {[catch {
     load nerasdm_bias
     puts "drawing nerasdm_bias"
     draw
-    save nerasdm_bias
+    writeall force
     gds write nerasdm_bias.gds
 } message]} {
     puts "error: $message\n$::errorInfo"

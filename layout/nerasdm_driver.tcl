@@ -290,7 +290,7 @@ if {[catch {
     pin C metal3 0.0 7.3 0.6 7.9
     pin EN metal3 0.0 11.3 0.6 11.9
 
-    save nerasdm_driver
+    writeall force
     gds write nerasdm_driver.gds
 } message]} {
     puts "error: $message\n$::errorInfo"

@@ -452,7 +452,7 @@ if {[catch {
     load nerasdm_integrator
     set devices {}
     draw
-    save nerasdm_integrator
+    writeall force
     gds write nerasdm_integrator.gds
 } message]} {
     puts "error: $message\n$::errorInfo"

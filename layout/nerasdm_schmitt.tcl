@@ -419,7 +419,7 @@ if {[catch {
     pin EN metal2 0.0 18.85 1.0 19.45
     pin C metal2 69.4 9.88 70.0 10.48
 
-    save nerasdm_schmitt
+    writeall force
     gds write nerasdm_schmitt.gds
 } message]} {
     puts "error: $message\n$::errorInfo"
