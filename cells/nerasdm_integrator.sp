@@ -4,43 +4,43 @@
 .subckt nerasdm_integrator_network VDD VSS VIN Z VCM X Y EN
 
 * input and feedback resistors
-* Each is 17 segments of 55.08 um, 0.93 MOhm at tt, drawn interleaved with the other.
+* Each is 17 segments of 58.2 um, 0.97 MOhm at tt, drawn interleaved with the other.
 * Change l of every segment of both resistors, and segment_length in layout/nerasdm_integrator.tcl,
 * or w and l of the capacitor units, to retune R C.
-XRIN1 VIN rin1 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN2 rin1 rin2 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN3 rin2 rin3 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN4 rin3 rin4 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN5 rin4 rin5 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN6 rin5 rin6 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN7 rin6 rin7 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN8 rin7 rin8 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN9 rin8 rin9 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN10 rin9 rin10 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN11 rin10 rin11 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN12 rin11 rin12 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN13 rin12 rin13 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN14 rin13 rin14 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN15 rin14 rin15 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN16 rin15 rin16 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRIN17 rin16 input VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF1 Z rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF9 rf8 rf9 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF10 rf9 rf10 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF11 rf10 rf11 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF12 rf11 rf12 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF13 rf12 rf13 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF16 rf15 rf16 VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
-XRF17 rf16 feedback VSS sky130_fd_pr__res_high_po w=0.35 l=55.08
+XRIN1 VIN rin1 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN2 rin1 rin2 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN3 rin2 rin3 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN4 rin3 rin4 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN5 rin4 rin5 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN6 rin5 rin6 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN7 rin6 rin7 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN8 rin7 rin8 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN9 rin8 rin9 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN10 rin9 rin10 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN11 rin10 rin11 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN12 rin11 rin12 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN13 rin12 rin13 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN14 rin13 rin14 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN15 rin14 rin15 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN16 rin15 rin16 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRIN17 rin16 input VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF1 Z rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF8 rf7 rf8 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF9 rf8 rf9 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF10 rf9 rf10 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF11 rf10 rf11 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF12 rf11 rf12 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF13 rf12 rf13 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF14 rf13 rf14 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF15 rf14 rf15 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF16 rf15 rf16 VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
+XRF17 rf16 feedback VSS sky130_fd_pr__res_high_po w=0.35 l=58.2
 
 * input switch and matching dummy
 XMIN input EN X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Rin and Rf segments, as in cells/nerasdm_integrator.sp
 # Retune R here and in the schematic together, because LVS accepts a length within 1%. Keep the
 # count odd, so that each string starts at the bottom by the switches and ends at the top.
-set segment_length 55.08
+set segment_length 58.2
 set segment_count 17
 
 # Rz segments, as in cells/nerasdm_ota.sp
