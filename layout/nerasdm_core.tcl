@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Blocks, all in um of the core
 #   Schmitt trigger  70 x 48     at 4.5 0, its Y, VCM and supplies up into the channel
 #   driver           56.1 x 20.4 at 80.5 0, its reference and output pins on the core's bottom edge
-#   integrator       148.5 x 96.4 at 4.5 54, over a channel of six metal2 tracks at y 48.8 to 52.8
+#   integrator       148.5 x 99.6 at 4.5 54, over a channel of six metal2 tracks at y 48.8 to 52.8
 # Channel tracks run on metal2 and every drop to a block on metal3, so they cross freely.
 
 proc track {x1 x2 y} { wire metal2 0.4 $x1 $y $x2 $y }
@@ -85,10 +85,10 @@ if {[catch {
     # bias currents and input, straight to the left edge
     wire metal3 0.6 0.3 0.9 5.5 0.9
     wire metal2 0.5 0.25 66.0 5.5 66.0
-    paint_box metal2 0 148.46 6.8 149.055
+    paint_box metal2 0 151.58 6.8 152.18
 
     # ports on the core's edges
-    pin VIN metal2 0 148.46 1.0 149.055
+    pin VIN metal2 0 151.58 1.0 152.18
     pin VCM metal2 0 78.95 1.0 79.45
     pin IBOTA metal2 0 65.75 1.0 66.25
     pin EN metal2 0 22.75 1.0 23.25
