@@ -258,6 +258,47 @@ Metal4 over the MIM plates counted as capacitance
    edge only (the generator's ``ccov``), which leaves 40 fF between X and Y and 4.4 fF across the
    Miller capacitor, so the period no longer has to be centred between two netlists.
 
+Comparator's inner nets stuck near 5 fF
+   Shortening the wires of left and right stalled at 4.9 and 5.1 fF, because about 3.7 fF of each
+   net's extracted total belongs to the devices themselves (about 0.8 fF on a 4 um drain and 0.32 fF
+   for the generator's gate contact on a 1 um gate). The six lvt loads now have a small gate contact
+   of their own, which saves about 0.1 fF a gate and leaves 4.59, 4.77, 3.21 and 3.67 fF on left,
+   right, decide and turn (``signoff extract`` of the Schmitt trigger). Placing the pair's and the
+   cross-coupled pair's drains side by side on the axis doubled the coupling between left and right
+   from 0.62 to 1.22 fF, so the drains stay apart. The comparator and driver delays are 97 and 78 ns
+   at tt on the extracted blocks (hysteresis bench), against about 210 ns in the channel-routed
+   drawing.
+
+Generated cells read at half size
+   Magic writes a generated cell that has no contacts in lambda, without a magscale line, and the
+   rectangle reader divided every file by the half-lambda scale. The reader now takes the scale
+   written in each file.
+
+Pin clipped by a via stack
+   A pin box drawn over a via stack came out 0.05 um wide on the driver's VREFN, although LVS still
+   matched. Pin boxes stay clear of via stacks.
+
+Core could not read the Schmitt trigger
+   The Schmitt trigger's script placed its resistor segments without writing them to disk, so its
+   own GDS was whole but the core's session found no file for them and wrote an empty GDS. Every
+   block script now ends with ``writeall force``.
+
+Y shorted to Z in the core
+   The first core drawing took Z from the Schmitt trigger's metal2 pin up through a via2, and that
+   via's metal3 touched the Schmitt trigger's own Y wire, which runs on metal3 just under the pin.
+   LVS found one net for Y and Z. Z now leaves that pin on metal2, on the channel's lowest track.
+
+LEF twice the size of the macro
+   Magic's LEF took its size from the metal, 0.2 um short of the resistor implant at the top, so the
+   top sets its bounding box. The first value was given in half-lambda and doubled the box, and a
+   ``writeall`` in the top's session rewrote the blocks' saved views with it. The box is now given
+   in lambda and the top saves only itself.
+
+Period of 19.05 us at tt after the redraw
+   With the comparator delay down from about 210 to under 100 ns, the plate overlap gone and the
+   drawn bias's current 5% higher, the whole extracted macro ran at 19.05 us (convert bench at tt).
+   Rin and Rf were lengthened from 55.08 to 58.2 um a segment, which gives 20.05 us.
+
 Benches
 -------
 
