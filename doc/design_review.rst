@@ -7,7 +7,8 @@ the loop equations and the plan was changed. The last column names the test or r
 A second review of the plan added cases 14 and 15. A later review of the first cut ran and read the
 decoder, the measurements and the benches, and added cases 16 to 22. A review of the changed OTA and of
 the drawn core, made on the extracted netlist, added cases 23 to 27, and a review of the counting logic,
-the model and their benches added the cases from 28 on. Figures in the failing
+the model and their benches added cases 28 to 31. A review of that landing, and a review of the plan
+for drawing the whole macro, added the cases from 32 on. Figures in the failing
 cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
@@ -270,3 +271,52 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - minor
      - The datasheet says so. No row is affected.
      - model_duty
+   * - 32
+     - ``make run``, the README's first command, stopped on a fresh clone with "there is no file
+       build/layout/nerasdm_core.gds", because it ran the convert bench without drawing the layout
+       that the configuration reads.
+     - moderate
+     - ``make run`` builds every view that it needs first, and CI runs it on its clean checkout
+       before ``make test``.
+     - CI (``.ci/run``)
+   * - 33
+     - The core's layout script assigned a metal2 track and a metal3 trunk to every net by a rule
+       computed from the netlist, a router in all but name. It left a 182 by 388 um core, mostly
+       empty, with 17 to 27 fF on each of the Schmitt trigger's inner nets and a comparator delay of
+       about 210 ns at each threshold.
+     - serious
+     - Every block is drawn by a script of its own with every device group and wire at a written
+       place. The Schmitt trigger's inner nets carry 3.2 to 4.8 fF, the delays are 97 and 78 ns at
+       tt, the core is 23,501 um2 and the whole macro 32,469 um2.
+     - comparator_delay_down, comparator_delay_up; the area goal of nerasdm_macro
+   * - 34
+     - The PD pin reaches only gates (the bias's enable, clamps, start-up NOR and resets), with no
+       antenna diode.
+     - moderate
+     - The kit's diode sky130_fd_pr__diode_pw2nd_05v5 sits at the pin, in the schematic and in the
+       drawing.
+     - LVS of nerasdm_macro
+   * - 35
+     - Magic counted the MIM top plate's metal4 over the bottom plate's metal3 as 437 fF between X
+       and Y and 82 fF across the Miller capacitor, and the period was centred between that netlist
+       and one without it.
+     - moderate
+     - Each top plate is contacted along one edge, which leaves 40 fF and 4.4 fF in the extraction,
+       and the period is centred on the one netlist.
+     - period_typical; extraction of the integrator
+   * - 36
+     - After PD entry the supply current falls roughly as 1/t for tens of microseconds while the OTA's
+       PMOS gates drift towards VDD, so the window figure does not give the settled current.
+     - minor
+     - The powerdown bench also prints i_settled_na, the five pins' current 180 to 200 us after
+       entry.
+     - powerdown bench
+   * - 37
+     - bias_startup measures settling against the block's own final value, so a bias current 14%
+       high (one of the eight resistor segments left out of the drawing) passes it. The active
+       current then moves from 9.5 to about 10.8 uA of 20 and the period by under 0.1 us.
+     - serious
+     - The bias's configuration holds ib_ua within 5% of its schematic value at each corner, and the
+       missing segment is its planted fault. signoff's LVS, which compares a merged string's length,
+       sees the slip as well.
+     - bias_current_tt in the fault run of nerasdm_bias
