@@ -1,7 +1,7 @@
 # Layout picture
 #
 # Run with the Python that has the klayout module ($PYTHON_EXE), after make layout or make flow:
-#   $PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png
+#   $PYTHON_EXE layout/plot_layout.py build/layout/nerasdm.gds doc/nerasdm_layout.png 700
 #   $PYTHON_EXE layout/plot_layout.py build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds \
 #       doc/nerasdm_tdc_layout.png 600
 
@@ -28,4 +28,4 @@ view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
 width = int(height * box.width() / box.height()) + 40
 view.save_image(png, width, height)
-print(f"wrote {png}: {width} x {height} px, core {box.width():.1f} x {box.height():.1f} um")
+print(f"wrote {png}: {width} x {height} px, cell {box.width():.1f} x {box.height():.1f} um")
