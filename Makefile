@@ -74,11 +74,22 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The whole macro's configuration runs in the background beside the blocks' own, and its report is
+# printed when it ends
+SIDE_CONFIGS := $(filter-out signoff/nerasdm.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: setup layout osdi cosim
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@echo "signoff run signoff/nerasdm.toml, report in build/signoff-nerasdm.log"
+	@status=0; \
+	signoff run signoff/nerasdm.toml > build/signoff-nerasdm.log 2>&1 & main=$$!; \
+	for config in $(SIDE_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; \
+	echo "waiting for signoff run signoff/nerasdm.toml"; \
+	wait $$main || status=1; \
+	cat build/signoff-nerasdm.log; \
+	test $$status = 0
 	@$(MAKE) --no-print-directory pending
 
 pending:
