@@ -39,6 +39,13 @@ XMout_spare1_b IBSP1 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32
 XMout_spare2_a IBSP2 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 XMout_spare2_b IBSP2 gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 
+* gate_p decoupling
+* RDY enables the Schmitt triggers, whose bias inputs then rise from VSS by about 0.6 V and couple into
+* gate_p through the output devices. The capacitor keeps that dip of the current under 5%. It goes to VSS,
+* because to VDD it holds the mirror off when the supply returns from a dip, and the restart at slow_cold
+* then takes 15 us.
+XCmirror gate_p VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=20
+
 * power-down clamps
 * Every logic and switch device is 1 um long, because minimum-length gates leak tens of nA each at fast_hot.
 XMclamp_p gate_p en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
@@ -66,7 +73,7 @@ XMsense_reset sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 XMdelay_p delay gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1
 XMdelay_reset delay PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMdelay_hold delay kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XCdelay delay VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCdelay delay VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=16
 XMrdy1_p delay_n delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ slow input edge, so keep the crowbar current small
 XMrdy1_n delay_n delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 XMrdy2_p RDY delay_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=1 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1

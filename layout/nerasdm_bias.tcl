@@ -292,7 +292,8 @@ proc draw {} {
     # Place the delay capacitor, top plate on the delay riser, bottom plate down to VSS
     set x_cap 28.2
     set y_cap 26.8
-    generate Cdelay sky130_fd_pr__cap_mim_m3_1 $x_cap $y_cap {w 14 l 14}
+    set delay_length 16
+    generate Cdelay sky130_fd_pr__cap_mim_m3_1 $x_cap $y_cap [list w 14 l $delay_length]
     set x_delay [dict get $risers delay]
     set y_plate [expr {$y_cap + 7.2}]
     riser $x_delay [dict get $p_tracks delay] [dict get $n_tracks delay]
@@ -321,12 +322,12 @@ proc draw {} {
         mos $name $pfet [expr {4.6 + 3.0 * $index}] $y_row 8 2 top
     }
     set out_tracks {}
-    foreach net {IBOTA VDD IBCMP gate_n IBSP1 gate_p IBSP2} offset {1.0 2.0 3.0 4.0 5.0 6.0 7.0} {
+    foreach net {IBOTA VDD IBCMP gate_n IBSP1 IBSP2} offset {1.0 2.0 3.0 4.0 5.0 7.0} {
         dict set out_tracks $net [expr {$y_row + $offset}]
     }
     set drains {
         IBOTA {Mout_ota_a Mout_ota_b} IBCMP {Mout_cmp_a Mout_cmp_b} IBSP1 {Mout_spare1_a Mout_spare1_b}
-        IBSP2 {Mout_spare2_a Mout_spare2_b} gate_n {Mmirror_p} gate_p {Mdiode_p}
+        IBSP2 {Mout_spare2_a Mout_spare2_b} gate_n {Mmirror_p}
     }
     dict for {net names} $drains {
         set y [dict get $out_tracks $net]
@@ -339,7 +340,7 @@ proc draw {} {
         via_at via1 [centre_x $name.d] [dict get $out_tracks VDD] 0.26 0.32
     }
 
-    # Run the outputs to the right edge, the mirror and diode to their spines and VDD to its rail
+    # Run the outputs to the right edge, the mirror to its spine and VDD to its rail
     set x_first [expr {[centre_x Mout_ota_a.d] - 0.25}]
     foreach net {IBOTA IBCMP IBSP1 IBSP2} {
         set y [dict get $out_tracks $net]
@@ -347,11 +348,9 @@ proc draw {} {
         pin $net metal2 [expr {$width - 1.2}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
     }
     track [dict get $out_tracks gate_n] [expr {$x_gate_n - 0.2}] [expr {[centre_x Mmirror_p.d] + 0.15}]
-    track [dict get $out_tracks gate_p] [expr {$x_gate_p - 0.2}] [expr {[centre_x Mdiode_p.d] + 0.15}]
     track [dict get $out_tracks VDD] [expr {$x_vdd - 0.2}] [expr {[centre_x Mdummy_r.d] + 0.15}]
     via_at via2 $x_vdd [dict get $out_tracks VDD] 0.4
     lappend gate_n_ys [dict get $out_tracks gate_n]
-    lappend gate_p_ys [dict get $out_tracks gate_p]
 
     # Join the active units' gates and tie the diode's drain to them
     lassign $term(Mout_ota_a.g) a b
@@ -359,6 +358,24 @@ proc draw {} {
     paint_box metal1 $a $b $c $e
     lassign $term(Mdiode_p.d) a - c e2
     paint_box metal1 $a $e2 $c $b
+
+    # Take the gate bar to the gate_p spine above the output tracks
+    # A gate_p track among the output tracks couples RDY's step on the Schmitt triggers' bias inputs into the mirror.
+    set x_bar [centre_x Mout_ota_a.g]
+    set y_bar [centre_y Mout_ota_a.g]
+    via_at via1 $x_bar $y_bar 0.26 0.32
+    track $y_bar [expr {$x_gate_p - 0.2}] [expr {$x_bar + 0.15}]
+    lappend gate_p_ys $y_bar
+
+    # Place the gate_p decoupling capacitor above the delay capacitor, bottom plates joined on VSS
+    # The bottom plate is on VSS, because on VDD it holds the mirror off when the supply returns from a dip.
+    set y_decouple [expr {$y_cap + $delay_length + 1.6}]
+    generate Cmirror sky130_fd_pr__cap_mim_m3_1 $x_cap $y_decouple {w 14 l 20}
+    paint_box metal3 35.8 [expr {$y_decouple - 1.6}] 36.6 [expr {$y_decouple + 0.5}]
+    set x_plate [centre_x Mout_cmp_b.g]
+    stack $x_plate $y_bar metal3
+    via_at via3 $x_plate $y_bar 0.5
+    paint_box metal4 [expr {$x_plate - 0.3}] [expr {$y_decouple + 19.0}] [expr {$x_plate + 0.3}] [expr {$y_bar + 0.25}]
 
     # Tie the dummies' gates to their sources and on to the tap stripe above
     set y_ntop [expr {$y_row + 9.2}]
