@@ -27,7 +27,8 @@ run: setup layout osdi cosim
 # Each cell is drawn in a Magic session of its own, because Magic drops the resistor implant from a
 # generated cell that it writes a second time in one session. A parent reads its blocks' saved views.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := nerasdm_integrator nerasdm_schmitt nerasdm_driver nerasdm_bias
+BLOCKS := nerasdm_integrator nerasdm_schmitt nerasdm_driver
+LEAVES := $(BLOCKS) nerasdm_bias
 LAYOUT := $(LEAVES:%=build/layout/%.gds) build/layout/nerasdm_core.gds build/layout/nerasdm.gds
 
 layout: $(LAYOUT)
@@ -43,7 +44,7 @@ build/layout/nerasdm_integrator.gds: cells/nerasdm_integrator.sp cells/nerasdm_o
 build/layout/nerasdm_schmitt.gds: cells/nerasdm_schmitt.sp
 build/layout/nerasdm_driver.gds: cells/nerasdm_driver.sp
 build/layout/nerasdm_bias.gds: cells/nerasdm_bias.sp
-build/layout/nerasdm_core.gds: cells/nerasdm_core.sp $(LEAVES:%=build/layout/%.gds)
+build/layout/nerasdm_core.gds: cells/nerasdm_core.sp $(BLOCKS:%=build/layout/%.gds)
 build/layout/nerasdm.gds: cells/nerasdm.sp build/layout/nerasdm_core.gds build/layout/nerasdm_bias.gds
 
 # Verilog-A model, compiled for ngspice's OSDI
