@@ -258,6 +258,18 @@ Metal4 over the MIM plates counted as capacitance
    edge only (the generator's ``ccov``), which leaves 40 fF between X and Y and 4.4 fF across the
    Miller capacitor, so the period no longer has to be centred between two netlists.
 
+Bias current dipping 6% when RDY rose
+   On the extracted bias the startup bench's settling grew from 1.1 to 2.8 us at tt and RDY came
+   0.2 us before it. The current had settled within 5% by 1.27 us, but RDY enables the Schmitt
+   triggers, whose bias inputs then rise about 0.6 V from VSS. That step coupled into gate_p through
+   the output tracks (3.1 and 1.9 fF from IBSP2 and IBCMP, where the gate_p track ran between the
+   outputs) and dipped the current by 6.2% just after RDY, against 2.3% on the schematic. A larger
+   delay capacitor only moved the dip with RDY. The gate_p track now leaves the output bundle, a
+   14 by 20 um MIM capacitor holds gate_p to VSS, and the delay capacitor is 14 by 16 um. The dip is
+   at most 4.3% (slow_cold_low_passives), and RDY follows the settling by 0.55 to 3.1 us at the three
+   corners and four crossings. The capacitor goes to VSS, because to VDD it held the mirror off after
+   the supply dip and the restart at slow_cold took 14.7 us.
+
 Comparator's inner nets stuck near 5 fF
    Shortening the wires of left and right stalled at 4.9 and 5.1 fF, because about 3.7 fF of each
    net's extracted total belongs to the devices themselves (about 0.8 fF on a 4 um drain and 0.32 fF
