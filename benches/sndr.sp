@@ -17,7 +17,7 @@ vpd pd_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 .control
 set filetype=binary
 save v(out)
-tran 100n 37.5m 0 100n
+tran 50n 37.5m 0 50n
 write sndr_out.raw v(out)
 .endc
 

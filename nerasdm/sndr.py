@@ -16,8 +16,8 @@ RATE = 2000.0
 BAND = 1000.0
 START, STOP = 3e-3, 35e-3
 NOISE_STEP = 2e-6
-MAX_STEP = "100n"
-HALF_STEP = "50n"
+MAX_STEP = "50n"
+HALF_STEP = "25n"
 STEP_TOLERANCE_DB = 1.0
 
 # One clock phase alone leaves a spread of about 2 dB in a 64-sample record, so the powers are
