@@ -41,8 +41,8 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { echo "error: no $@"; exit 1; }
 
 build/layout/nerasdm_integrator.gds: cells/nerasdm_integrator.sp cells/nerasdm_ota.sp
-build/layout/nerasdm_schmitt.gds: cells/nerasdm_schmitt.sp
-build/layout/nerasdm_driver.gds: cells/nerasdm_driver.sp
+build/layout/nerasdm_schmitt.gds: cells/nerasdm_schmitt.sp layout/devices.tcl
+build/layout/nerasdm_driver.gds: cells/nerasdm_driver.sp layout/devices.tcl
 build/layout/nerasdm_bias.gds: cells/nerasdm_bias.sp
 build/layout/nerasdm_core.gds: cells/nerasdm_core.sp $(BLOCKS:%=build/layout/%.gds)
 build/layout/nerasdm.gds: cells/nerasdm.sp build/layout/nerasdm_core.gds build/layout/nerasdm_bias.gds

@@ -118,3 +118,29 @@ proc place {cell instance x y} {
     lassign [box values] a b c d
     return [list [expr {$a / 200.0}] [expr {$b / 200.0}] [expr {$c / 200.0}] [expr {$d / 200.0}]]
 }
+
+# Wires and vias of the usual sizes
+proc m1v {x y1 y2} { wire metal1 0.23 $x $y1 $x $y2 }
+proc m1h {y x1 x2} { wire metal1 0.26 $x1 $y $x2 $y }
+proc m2v {x y1 y2} { wire metal2 0.26 $x $y1 $x $y2 }
+proc m2h {y x1 x2} { wire metal2 0.26 $x1 $y $x2 $y }
+proc m3v {x y1 y2} { wire metal3 0.4 $x $y1 $x $y2 }
+proc m3h {y x1 x2} { wire metal3 0.4 $x1 $y $x2 $y }
+
+proc v1 {x y {along v}} {
+    if {$along eq "v"} { via_at via1 $x $y 0.26 0.32 } else { via_at via1 $x $y 0.32 0.26 }
+}
+proc v2 {x y} { via_at via2 $x $y 0.4 }
+
+# Tap stripe 0.5 um tall
+proc stripe {kind x1 x2 y} {
+    paint_box $kind $x1 $y $x2 [expr {$y + 0.5}]
+    paint_box ${kind}cont [expr {$x1 + 0.1}] [expr {$y + 0.165}] [expr {$x2 - 0.1}] [expr {$y + 0.335}]
+    paint_box locali [expr {$x1 + 0.1}] [expr {$y + 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.415}]
+}
+
+# Contact a stripe from metal1
+proc tie {x y} {
+    via_at viali $x $y 0.17
+    paint_box metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}

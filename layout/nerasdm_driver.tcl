@@ -1,6 +1,7 @@
 # nerasdm feedback driver layout
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 # Place a kit transistor and keep its terminals
 # Diffusion contacts are kept as strips numbered from the left, and the gate contact as one pad.
@@ -25,59 +26,12 @@ proc mos {name model x y w l gate} {
 }
 
 # Look up strips, pads and edges
-proc sx {name index} { global devices; return [lindex [dict get $devices $name strips] $index 0] }
-proc sy1 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 1] }
-proc sy2 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 2] }
 proc right_edge {name} { global devices; return [lindex [dict get $devices $name box] 2] }
-proc gx {name} {
-    global devices
-    lassign [dict get $devices $name pad] a b c d
-    return [expr {($a + $c) / 2.0}]
-}
-proc gy {name} {
-    global devices
-    lassign [dict get $devices $name pad] a b c d
-    return [expr {($b + $d) / 2.0}]
-}
 
 # Draw wires and vias of the usual sizes
-proc m1v {x y1 y2} { wire metal1 0.23 $x $y1 $x $y2 }
-proc m1h {y x1 x2} { wire metal1 0.26 $x1 $y $x2 $y }
-proc m2v {x y1 y2} { wire metal2 0.26 $x $y1 $x $y2 }
-proc m2h {y x1 x2} { wire metal2 0.26 $x1 $y $x2 $y }
-proc m3v {x y1 y2} { wire metal3 0.4 $x $y1 $x $y2 }
-proc m3h {y x1 x2} { wire metal3 0.4 $x1 $y $x2 $y }
 proc m4v {x y1 y2} { wire metal4 0.5 $x $y1 $x $y2 }
 
-proc v1 {x y {along v}} {
-    if {$along eq "v"} { via_at via1 $x $y 0.26 0.32 } else { via_at via1 $x $y 0.32 0.26 }
-}
-proc v2 {x y} { via_at via2 $x $y 0.4 }
 proc v3 {x y} { via_at via3 $x $y 0.5 }
-
-# Run a stub from a strip's end to y
-proc drop {name index y} {
-    set y1 [sy1 $name $index]
-    set y2 [sy2 $name $index]
-    if {$y < $y1} { m1v [sx $name $index] $y [expr {$y1 + 0.1}] } else { m1v [sx $name $index] [expr {$y2 - 0.1}] $y }
-}
-
-# Find a via's place near a strip's end
-proc low_end {name index} { return [expr {[sy1 $name $index] + 0.21}] }
-proc high_end {name index} { return [expr {[sy2 $name $index] - 0.21}] }
-
-# Draw a tap stripe 0.5 um tall
-proc stripe {kind x1 x2 y} {
-    paint_box $kind $x1 $y $x2 [expr {$y + 0.5}]
-    paint_box ${kind}cont [expr {$x1 + 0.1}] [expr {$y + 0.165}] [expr {$x2 - 0.1}] [expr {$y + 0.335}]
-    paint_box locali [expr {$x1 + 0.1}] [expr {$y + 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.415}]
-}
-
-# Contact a stripe from metal1
-proc tie {x y} {
-    via_at viali $x $y 0.17
-    paint_box metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-}
 
 # Stack from metal1 to metal3 or metal4
 proc up3 {x y} { v1 $x $y; v2 $x $y }

@@ -1,6 +1,7 @@
 # nerasdm Schmitt trigger layout
 
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
+source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
 # Place a kit transistor and keep its terminals
 # Diffusion contacts are kept as strips numbered from the left, and the gate contact as one pad.
@@ -22,27 +23,6 @@ proc mos {name model x y w l {gate top} {fingers 1}} {
     dict set devices $name gate $gate
 }
 
-# Read a generated cell's rectangles at the file's own scale
-# Magic writes a generated cell without contacts in lambda units, not in half lambda.
-proc bare_rects {def} {
-    writeall force $def
-    set stream [open $def.mag]
-    set scale 100.0
-    set rects {}
-    set layer ""
-    foreach line [split [read $stream] \n] {
-        if {[regexp {^magscale (\d+) (\d+)} $line -> a b]} { set scale [expr {100.0 * $b / $a}] }
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[lindex $line 0] eq "rect" && $layer ne "checkpaint"} {
-            set scaled {}
-            foreach value [lrange $line 1 4] { lappend scaled [expr {$value / $scale}] }
-            dict lappend rects $layer $scaled
-        }
-    }
-    close $stream
-    return $rects
-}
-
 # Place a load transistor with a small gate contact of its own below the channel
 # The generator's gate contact spans the whole 1 um gate length. A contact of minimum size saves
 # about 0.1 fF on each gate, which keeps left and right under 5 fF.
@@ -54,7 +34,7 @@ proc load_mos {name model x y w l} {
     magic::gencell sky130::$model $name {*}$defaults
     select cell $name
     move to [um $x] [um $y]
-    set rects [bare_rects [instance list celldef $name]]
+    set rects [cell_rects [instance list celldef $name]]
     set all {}
     dict for {layer list} $rects { lappend all {*}$list }
     lassign [bounds $all] x1 y1
@@ -83,46 +63,10 @@ proc load_mos {name model x y w l} {
 }
 
 # Look up strips and pads
-proc sx {name index} { global devices; return [lindex [dict get $devices $name strips] $index 0] }
-proc sy1 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 1] }
-proc sy2 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 2] }
 proc smid {name index} { return [expr {([sy1 $name $index] + [sy2 $name $index]) / 2.0}] }
 
 proc low_via {name index} { v1 [sx $name $index] [expr {[sy1 $name $index] + 0.21}] }
 proc high_via {name index} { v1 [sx $name $index] [expr {[sy2 $name $index] - 0.21}] }
-proc low_end {name index} { return [expr {[sy1 $name $index] + 0.21}] }
-proc high_end {name index} { return [expr {[sy2 $name $index] - 0.21}] }
-
-proc gx {name} {
-    global devices
-    lassign [dict get $devices $name pad] a b c d
-    return [expr {($a + $c) / 2.0}]
-}
-proc gy {name} {
-    global devices
-    lassign [dict get $devices $name pad] a b c d
-    return [expr {($b + $d) / 2.0}]
-}
-
-# Draw wires and vias of the usual sizes
-proc m1v {x y1 y2} { wire metal1 0.23 $x $y1 $x $y2 }
-proc m1h {y x1 x2} { wire metal1 0.26 $x1 $y $x2 $y }
-proc m2v {x y1 y2} { wire metal2 0.26 $x $y1 $x $y2 }
-proc m2h {y x1 x2} { wire metal2 0.26 $x1 $y $x2 $y }
-proc m3v {x y1 y2} { wire metal3 0.4 $x $y1 $x $y2 }
-proc m3h {y x1 x2} { wire metal3 0.4 $x1 $y $x2 $y }
-
-proc v1 {x y {along v}} {
-    if {$along eq "v"} { via_at via1 $x $y 0.26 0.32 } else { via_at via1 $x $y 0.32 0.26 }
-}
-proc v2 {x y} { via_at via2 $x $y 0.4 }
-
-# Run a stub from a strip's end or the gate pad to y
-proc drop {name index y} {
-    set y1 [sy1 $name $index]
-    set y2 [sy2 $name $index]
-    if {$y < $y1} { m1v [sx $name $index] $y [expr {$y1 + 0.1}] } else { m1v [sx $name $index] [expr {$y2 - 0.1}] $y }
-}
 
 proc rise {name y} { m1v [gx $name] [gy $name] $y }
 
@@ -138,19 +82,6 @@ proc diode {name index} {
     } else {
         paint_box metal1 [expr {$x + 0.115 * $side}] $b $x_pad [expr {[sy1 $name $index] + 0.2}]
     }
-}
-
-# Draw a tap stripe 0.5 um tall
-proc stripe {kind x1 x2 y} {
-    paint_box $kind $x1 $y $x2 [expr {$y + 0.5}]
-    paint_box ${kind}cont [expr {$x1 + 0.1}] [expr {$y + 0.165}] [expr {$x2 - 0.1}] [expr {$y + 0.335}]
-    paint_box locali [expr {$x1 + 0.1}] [expr {$y + 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.415}]
-}
-
-# Contact a stripe from metal1
-proc tie {x y} {
-    via_at viali $x $y 0.17
-    paint_box metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
 
 # Stack from a stripe to metal3

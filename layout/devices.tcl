@@ -1,0 +1,29 @@
+# Device records of the Schmitt trigger and the driver
+
+# Look up strips and pads
+# Each script's mos proc keeps a device in the dict devices, its source and drain strips as {x y1 y2}
+# and the box of its gate pad.
+proc sx {name index} { global devices; return [lindex [dict get $devices $name strips] $index 0] }
+proc sy1 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 1] }
+proc sy2 {name index} { global devices; return [lindex [dict get $devices $name strips] $index 2] }
+proc gx {name} {
+    global devices
+    lassign [dict get $devices $name pad] a b c d
+    return [expr {($a + $c) / 2.0}]
+}
+proc gy {name} {
+    global devices
+    lassign [dict get $devices $name pad] a b c d
+    return [expr {($b + $d) / 2.0}]
+}
+
+# Find a via's place near a strip's end
+proc low_end {name index} { return [expr {[sy1 $name $index] + 0.21}] }
+proc high_end {name index} { return [expr {[sy2 $name $index] - 0.21}] }
+
+# Run a stub from a strip's end to y
+proc drop {name index y} {
+    set y1 [sy1 $name $index]
+    set y2 [sy2 $name $index]
+    if {$y < $y1} { m1v [sx $name $index] $y [expr {$y1 + 0.1}] } else { m1v [sx $name $index] [expr {$y2 - 0.1}] $y }
+}
