@@ -5,12 +5,12 @@ nerasdm is a clockless asynchronous sigma-delta modulator (ASDM) for SKY130 1.8 
 slow biopotential channel (ECG or EEG) into the duty cycle of a self-oscillating square wave, OUT, with no
 sampling clock in the analog part. A counter in your digital domain, ``nerasdm_tdc``, measures each high and low
 width of OUT in 50 ns steps, and each pulse pair decodes to one input value. The macro wakes from power-down to
-settled pulses in under 16 us at every corner, so you can run it in bursts.
+settled pulses in under 18 us at every corner, so you can run it in bursts.
 
 The IP has three parts:
 
-- the analog macro ``nerasdm`` (bias, active-RC integrator, Schmitt trigger and feedback driver), with its core
-  drawn and extracted;
+- the analog macro ``nerasdm`` (bias, active-RC integrator, Schmitt trigger and feedback driver), drawn whole
+  as a hard macro of 211.44 by 153.56 um with its GDS and LEF, and signed off on its extraction;
 - the counting logic ``nerasdm_tdc`` in synthesisable SystemVerilog, taken through the kit's OpenROAD flow on
   sky130hd;
 - a Verilog-A model for OpenVAF, fitted to block simulations at each corner.
@@ -38,7 +38,7 @@ widths of a pair in proportion, so they move the period but not the duty cycle.
 
 PD high turns the bias off, shorts the integrating capacitor, opens Rin, parks Z at VCM and holds OUT low. At PD
 release the bias starts first. Its ready output RDY then releases the integrator, driver and comparator
-together, 1.7 to 3.6 us later, and the first high pulse already has its full width. The first counted word after
+together, 2.2 to 5.5 us later, and the first high pulse already has its full width. The first counted word after
 PD is marked partial and dropped by the decoder.
 
 Pins
@@ -58,7 +58,7 @@ Pins
    * - VIN
      - analog in
      - VCM - 0.3 V to VCM + 0.3 V
-     - 0.95 MOhm (Rin) to the virtual ground at tt, open in PD
+     - 0.97 MOhm (Rin) to the virtual ground at tt, open in PD
    * - VCM
      - reference in
      - VDD/2
@@ -119,7 +119,7 @@ Pins
 Operating conditions
 --------------------
 
-The figures below are given at three corners. Each figure in this datasheet was simulated on 2026-12-20, on
+The figures below are given at three corners. Each figure in this datasheet was simulated on 2026-12-21, on
 the tree that holds this document unless a note names another run.
 
 .. list-table::
@@ -157,13 +157,14 @@ Characteristics
 ---------------
 
 The schematic columns come from ``make schematic``
-(``signoff sim signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot``), with no layout and no wire
-loads. That run ends with an error status, because it prints period_typical as missed on the schematic. The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make test``, with the drawn core
-extracted and the bias block as its schematic. signoff's own tables mark these figures "on the schematic", because
-the bias is not drawn. The model columns come from ``make model-figures``, which fits the model to the extracted
-blocks and runs the macro's own convert, wake and linearity benches on it, and, for SNDR, from the sndr bench of
-the same signoff run. A blank model cell is a figure that the model does not represent (supply currents,
-mismatch, the OTA loop and the bias start-up).
+(``signoff sim signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot``), the same transistors with
+no layout. That run ends with an error status, because it judges period_typical at every corner that it is given.
+The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make signoff`` (the sign-off step of ``make test``), with the whole macro drawn
+and extracted, bias and pins included. signoff's own tables mark these figures "on the schematic", because the
+benches' kit cells (the PD buffer and the load inverter) are simulated from their schematics. The model columns
+come from ``make model-figures``, which fits the model to the extracted blocks and runs the macro's own convert,
+wake and linearity benches on it. A blank model cell is a figure that the model does not represent (supply
+currents, mismatch, the OTA loop and the bias start-up).
 
 .. list-table::
    :header-rows: 1
@@ -182,133 +183,144 @@ mismatch, the OTA loop and the bias start-up).
      - fast_hot
    * - wake_up, PD release to the first high pulse within 2% of its settled width, worst input
      - at most 50 us (stretch 25 us)
-     - 11.7 us
-     - 15.1 us
-     - 9.2 us
-     - 12.4 us
-     - 15.9 us
+     - 12.8 us
+     - 17.1 us
      - 9.8 us
-     - 12.6 us
-     - 16.1 us
-     - 9.9 us
+     - 13.2 us
+     - 17.6 us
+     - 10.1 us
+     - 13.5 us
+     - 18.2 us
+     - 10.3 us
    * - duty_linearity, largest distance from the best-fit line over nine inputs
      - at most 0.5% FS
-     - 0.048%
-     - 0.023%
-     - 0.081%
-     - 0.0016%
-     - 0.0040%
-     - 0.0016%
-     - 0.0068%
-     - 0.0038%
-     - 0.0119%
+     - 0.035%
+     - 0.044%
+     - 0.079%
+     - 0.018%
+     - 0.0045%
+     - 0.022%
+     - 0.0092%
+     - 0.0070%
+     - 0.0116%
    * - active_current, VDD at zero input
      - at most 20 uA at tt
-     - 9.47 uA
-     - 7.70 uA
-     - 12.76 uA
-     - 9.53 uA
-     - 7.74 uA
-     - 12.89 uA
+     - 9.91 uA
+     - 7.98 uA
+     - 13.43 uA
+     - 9.93 uA
+     - 7.99 uA
+     - 13.46 uA
      -
      -
      -
-   * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together
+   * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together, 20 to 40 us after PD
      - at most 200 nA
      - 52.1 nA
-     - 46.3 nA
-     - 52.2 nA
-     - 56.3 nA
-     - 57.9 nA
-     - 57.3 nA
+     - 58.1 nA
+     - 52.3 nA
+     - 54.4 nA
+     - 69.2 nA
+     - 55.1 nA
+     -
+     -
+     -
+   * - the same, 180 to 200 us after PD, settled
+     - none
+     - 6.3 nA
+     - 6.8 nA
+     - 6.8 nA
+     - 6.6 nA
+     - 7.2 nA
+     - 7.2 nA
      -
      -
      -
    * - duty_offset, mean less and plus 3 sigma of 30 fixed-seed mismatch samples
      - within 2% FS
-     - -0.87 to 0.81%
-     - -0.92 to 0.78%
-     - -0.84 to 0.82%
-     - -0.87 to 0.79%
-     - -0.94 to 0.78%
-     - -0.84 to 0.79%
+     - -0.88 to 0.89%
+     - -0.92 to 0.87%
+     - -0.80 to 0.86%
+     - -0.93 to 0.82%
+     - -0.99 to 0.80%
+     - -0.89 to 0.82%
      -
      -
      -
    * - period_typical, period at zero input
      - 19 to 21 us at tt
-     - 18.84 us
-     - 23.18 us
-     - 15.13 us
-     - 20.43 us
-     - 24.98 us
-     - 16.52 us
-     - 20.45 us
-     - 24.98 us
-     - 16.57 us
+     - 19.76 us
+     - 24.28 us
+     - 15.89 us
+     - 20.05 us
+     - 24.64 us
+     - 16.10 us
+     - 20.10 us
+     - 24.69 us
+     - 16.16 us
    * - conversion_error, decoded input less applied at -0.5b, 0, +0.5b
      - within 2% FS
-     - -0.119, 0.019, 0.122%
-     - -0.144, -0.045, 0.136%
-     - -0.112, 0.035, 0.150%
-     - -0.113, 0.027, 0.163%
-     - -0.159, -0.015, 0.137%
-     - -0.099, 0.041, 0.177%
-     - -0.069, 0.032, 0.120%
-     - -0.103, 0.012, 0.119%
-     - -0.035, 0.065, 0.148%
+     - -0.135, -0.009, 0.124%
+     - -0.160, -0.027, 0.131%
+     - -0.113, 0.054, 0.124%
+     - -0.118, 0.035, 0.176%
+     - -0.158, -0.016, 0.137%
+     - -0.105, 0.032, 0.186%
+     - -0.073, 0.027, 0.110%
+     - -0.098, 0.006, 0.117%
+     - -0.048, 0.047, 0.128%
    * - the same, decoded from the words of nerasdm_tdc
      - none
-     -
-     -
-     -
-     - -0.137, 0.061, 0.202%
-     - -0.150, 0.000, 0.050%
-     - -0.113, -0.050, 0.182%
-     - -0.046, 0.245, 0.201%
-     - -0.050, 0.050, 0.225%
-     - 0.000, 0.101, 0.135%
+     - -0.151, 0.063, 0.113%
+     - -0.205, -0.206, 0.180%
+     - -0.118, 0.157, 0.000%
+     - -0.117, 0.249, 0.037%
+     - -0.095, 0.203, 0.202%
+     - -0.058, 0.155, 0.290%
+     - -0.023, 0.000, 0.112%
+     - -0.000, 0.051, 0.051%
+     - -0.020, -0.155, 0.162%
    * - integrator_phase_margin, lowest of three load currents
      - at least 60 deg
-     - 80.4 deg
-     - 84.7 deg
-     - 75.6 deg
-     - 74.4 deg
-     - 79.0 deg
-     - 69.4 deg
+     - 79.5 deg
+     - 84.8 deg
+     - 73.6 deg
+     - 73.2 deg
+     - 78.9 deg
+     - 67.1 deg
      -
      -
      -
    * - bias_startup, reference current within 5%
      - at most 10 us
-     - 1.11 us
-     - 1.02 us
-     - 0.88 us
-     - 1.11 us
-     - 1.02 us
-     - 0.88 us
+     - 1.97 us
+     - 1.84 us
+     - 1.46 us
+     - 2.17 us
+     - 2.33 us
+     - 1.61 us
      -
      -
      -
    * - model_period, model less transistors, period at zero input
      - within 2%
-     - 0.50%
-     - 0.37%
-     - 0.61%
-     - 0.07%
-     - 0.00%
-     - 0.30%
+     - 0.64%
+     - 0.57%
+     - 0.51%
+     - 0.22%
+     - 0.18%
+     - 0.34%
      -
      -
      -
-   * - model_duty, model less transistors, duty at +0.5b and -0.5b
+   * - model_duty, model less transistors, duty at -0.5b and +0.5b
      - within 1% FS
-     - -0.011, 0.043%
-     - -0.016, 0.041%
+     - -0.008, 0.060%
      - -0.020, 0.059%
-     - -0.043, 0.044%
-     - -0.018, 0.055%
-     - -0.029, 0.064%
+     - 0.004, 0.060%
+     - -0.066, 0.044%
+     - -0.020, 0.060%
+     - -0.059, 0.057%
      -
      -
      -
@@ -320,33 +332,37 @@ mismatch, the OTA loop and the bias start-up).
      -
      -
      -
+     - 58.4 dB
      - 58.0 dB
-     - 58.0 dB
-     - 56.5 dB
-   * - core_conversion_error, the drawn core's own configuration
-     - within 2% FS
+     - 56.9 dB
+   * - comparator_delay_down and _up, S crossing VCM to the Z edge, the project's own
+     - at most 120 ns at tt
      -
      -
      -
-     - -0.113, 0.027, 0.163%
-     - -0.159, -0.015, 0.137%
-     - -0.099, 0.041, 0.177%
+     - 97.1, 78.1 ns
+     -
+     -
      -
      -
      -
 
 Notes on the table:
 
-- The binding rows hold at every corner on the extracted core, and ``signoff run`` of both configurations ended
-  SIGNOFF PASS. period_typical binds at tt only. The schematic period of 18.84 us lies below it, because the
-  resistors are sized for the drawn core and its extracted capacitance (about 0.4 pF across the integrating
-  capacitor).
-- The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``, run on 2026-12-20 before the
-  model and the counting logic were added, with the same circuits and offset bench. CI runs the offset bench at
+- The binding rows hold at every corner on the whole extracted macro, and ``signoff run`` of the four
+  configurations ended SIGNOFF PASS. period_typical binds at tt only. The drawn bias, core and macro are also
+  signed off alone: the bias's startup and its output current within 5% of 0.532, 0.434 and 0.712 uA at the
+  three corners, the core's and the macro's conversion errors of at most 0.182 and 0.184% FS, and the macro's
+  area of 32,469 um2 against a goal of 35,000 um2.
+- The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
+- The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD, so the
+  row's window figure is about eight times the settled one.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
-  columns fit the model to the schematic blocks. The schematic model run gave 57.5, 58.8 and 56.7 dB of SNDR.
+  columns fit the model to the schematic blocks, and the schematic
+  model run gave 58.0, 58.5 and 56.8 dB of SNDR. The SNDR figures come from the sndr bench alone at its 50 ns
+  maximum step, run after the signoff run, because that run's 100 ns step moved the figure by 1.04 dB at tt.
 - The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
   row binds it, but the convert bench fails if a settled word differs from its edges by more than one count.
 
@@ -425,27 +441,27 @@ corner, takes the parameters below from them, then simulates the model and the t
    * - kappa
      - effective R C
      - ramp slope from -100 to -300 mV
-     - 9.52 us
-     - 11.62 us
-     - 7.70 us
+     - 9.61 us
+     - 11.79 us
+     - 7.73 us
    * - tau_int
      - OTA lag
      - where the ramps meet when Z reverses
-     - 132 ns
-     - 171 ns
-     - 106 ns
+     - 125 ns
+     - 163 ns
+     - 96 ns
    * - delta
      - threshold distance
      - Y where S crosses VCM
-     - 300.1 mV
-     - 300.0 mV
-     - 300.2 mV
+     - 299.5 mV
+     - 299.7 mV
+     - 299.3 mV
    * - t_up, t_down
      - threshold to Z edge
      - S crossing to Z crossing
-     - 206, 220 ns
-     - 261, 257 ns
-     - 163, 199 ns
+     - 78, 97 ns
+     - 104, 109 ns
+     - 59, 94 ns
    * - r_on_p, r_on_n
      - driver on-resistance
      - drop over current
@@ -455,26 +471,27 @@ corner, takes the parameters below from them, then simulates the model and the t
    * - r_in
      - load of Z (Rf with the Ra and Rb divider), also taken for VIN
      - Z over its current
-     - 644 kOhm
-     - 702 kOhm
-     - 587 kOhm
+     - 668 kOhm
+     - 728 kOhm
+     - 609 kOhm
    * - t_ready
      - PD release to RDY
      - ramp bench
-     - 2.44 us
-     - 3.64 us
-     - 1.70 us
+     - 3.27 us
+     - 5.49 us
+     - 2.15 us
 
 The sndr bench also runs .noise on the transistor integrator at each corner. The input-referred noise over 1 Hz
 to 1 kHz, 21 uV rms at tt, is injected at VIN as seeded Gaussian steps every 2 us. This is an estimate, because
 ngspice's devices are silent in a transient. The SNDR is the mean of the signal and noise powers over 20 phases
-of the counting clock, and a run at half the time step agrees within 0.75 dB at every corner.
+of the counting clock, and a run at half the 50 ns maximum step agrees within 0.85 dB at every corner (0.36, 0.85 and
+0.08 dB at tt, slow_cold and fast_hot).
 
 Curves
 ------
 
-Every curve below comes from the run folders of ``make test`` (``signoff run``, extracted core) and
-``make currents`` of 2026-12-20, drawn by ``make plots`` (``doc/plots.py``).
+Every curve below comes from the run folders of ``make test`` (``signoff run``, whole extracted macro) and
+``make currents`` of 2026-12-21 on this tree, drawn by ``make plots`` (``doc/plots.py``).
 
 .. figure:: duty_linearity.png
 
@@ -502,10 +519,56 @@ Every curve below comes from the run folders of ``make test`` (``signoff run``, 
 Layout
 ------
 
-.. figure:: nerasdm_core_layout.png
+.. figure:: nerasdm_layout.png
 
-   The drawn core, 182 by 388 um (70,377 um2): integrator on top, Schmitt trigger bottom left, driver bottom
-   right. ``make layout`` draws it with the kit's device generators in Magic.
+   The drawn macro, 211.44 by 153.56 um (32,469 um2): the bias on the left, the integrator along the top with
+   its resistor strings, input pair and capacitor array, the Schmitt trigger and the driver under it.
+   ``make layout`` draws it with the kit's device generators in Magic and writes ``build/layout/nerasdm.gds``
+   and ``nerasdm.lef``.
+
+Place the macro from its GDS and LEF. Every pin lies on the boundary, and the LEF covers the rest of the macro
+with obstructions on every metal that it uses (local interconnect to metal4). The origin is the lower left
+corner.
+
+.. list-table:: Pins of the drawn macro
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Place (um)
+   * - PD
+     - metal2
+     - left
+     - y 13.85 to 14.35, with the kit's antenna diode beside it
+   * - VCM
+     - metal2
+     - left
+     - y 78.95 to 79.45
+   * - VIN
+     - metal2
+     - left
+     - y 151.58 to 152.18
+   * - VREFP
+     - metal3
+     - bottom
+     - x 140.30 to 140.90
+   * - VREFN
+     - metal3
+     - bottom
+     - x 143.50 to 144.10
+   * - OUT
+     - metal2
+     - bottom
+     - x 190.33 to 190.93
+   * - VSS
+     - metal3
+     - bottom
+     - x 198.10 to 198.70
+   * - VDD
+     - metal3
+     - bottom
+     - x 200.10 to 200.70
 
 .. figure:: nerasdm_tdc_layout.png
 
@@ -514,10 +577,10 @@ Layout
 Limitations
 -----------
 
-- The bias block is not drawn. Its figures are those of its schematic with estimated wire loads.
-- Magic counts the MIM top plate's metal4 over its metal3 bottom plate as 437 fF between the integrator's
-  plates, which the top plate in fact shields. The signed-off period of 20.43 us uses that netlist, and the
-  period is 19.55 us without it. Both lie within 19 to 21 us.
+- The bias's start-up relies on about 8 fF on its detector node holding that node low through the supply
+  ramp. The startup bench ramps the supply in 100 us, and a much slower ramp is not covered.
+- The bias mirror's decoupling capacitor goes to VSS, so a fast step on VDD moves the mirror's gate-source
+  voltage. No bench covers supply steps.
 - RDY stays high through a supply dip to 0.5 V, although the bias is dead for that time.
 - The OTA's unity-gain frequency at slow_cold is 1.2 to 1.4 MHz.
 - The counting logic's fast timing corner is at 1.95 V, the highest that the kit's Liberty gives.

@@ -404,6 +404,13 @@ SNDR that moved by 5 dB with the time step
    within 0.75 dB at every corner (0.59, 0.24 and 0.74 dB at tt, slow_cold and fast_hot in the
    signoff run of make test).
 
+SNDR step check missed by 0.04 dB
+   With the drawn bias the model fitted at tt gave 57.40 dB at the sndr bench's 100 ns maximum step and
+   58.44 dB at 50 ns, a change of 1.04 dB against the bench's own 1 dB check, so the stretch row had no figure
+   in that signoff run, and the schematic fit missed it at fast_hot by 0.01 dB (``make schematic``). The
+   maximum step is now 50 ns with its check at 25 ns, which moves the figure at tt by 0.36 dB (sndr bench
+   at tt, 2026-12-21). The bench takes about a minute longer a corner.
+
 Decoder refused a partial word of the same level
    The logic bench found that after PD or reset the first word, which is partial, can have the
    level of the last word before it, and the decoder refused it as a repeated level. The decoder

@@ -5,7 +5,8 @@ wearable ECG and EEG sensor nodes that convert a few slow channels in bursts. An
 input and a fed-back reference of plus or minus b, and a Schmitt trigger closes the loop through a
 transmission-gate driver. The loop oscillates by itself with a 20 us period at zero input, and the input sets the
 duty cycle of OUT. No clock reaches the analog part. A counter in the digital domain quantizes the high and low
-widths, and each pulse pair decodes to one input value.
+widths, and each pulse pair decodes to one input value. The macro is drawn whole, 211.44 by 153.56 um with its
+bias and pins, and you place it from the GDS and LEF that `make layout` writes.
 
 ```
                  +------------------------- nerasdm ---------------------------+
@@ -27,100 +28,110 @@ analog-to-digital converter with a double-buffered serial output interface, sect
 
 ## Results
 
-The full datasheet, with every row at each corner on the schematic, the extracted core and the model, the pins,
+The full datasheet, with every row at each corner on the schematic, the extracted macro and the model, the pins,
 the counting logic, the model's parameters and the main curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
-The core (integrator, Schmitt trigger and driver) is drawn and extracted. Every row of the macro is signed off
-on the extracted core with the bias block as its schematic, in the run `signoff run signoff/nerasdm.toml` of
-`make test` on 2026-12-20 on this tree, which ended SIGNOFF PASS with its four planted faults caught. signoff's
-own table marks these figures "on the schematic" because the bias is one. The schematic columns come from
-`make schematic` of the same day (`signoff sim signoff/nerasdm.toml ... --schematic --corner
-tt,slow_cold,fast_hot`): the same transistors without any layout and without wire loads. That run ends with an
-error status, because it judges period_typical on the schematic, where it is 18.84 us. The typical corner is
-tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff, 1.98 V,
-85 C with low ones.
+The whole macro is drawn (bias, core and top cell with its pins and LEF) and extracted. Every row is signed off on
+the whole extracted macro in the run `signoff run signoff/nerasdm.toml` of `make signoff` (the sign-off step of `make test`) on 2026-12-21 on this
+tree, which ended SIGNOFF PASS with its four planted faults caught. The drawn bias, core and macro each ended
+SIGNOFF PASS in their own configurations in the same `make signoff`. signoff's own tables mark the macro's figures
+"on the schematic", because the benches' kit cells (the PD buffer and the load inverter) are simulated from
+their schematics. The schematic columns come from `make schematic` of the same day (`signoff sim
+signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot`): the same transistors without any layout.
+That run ends with an error status, because it judges period_typical at every corner that it is given, although
+the limit binds at tt alone. The typical corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high
+resistors and capacitors, and fast_hot is ff, 1.98 V, 85 C with low ones.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical, period at zero input | 19 to 21 us, tt | 18.84 us | | | 20.43 us | | | met |
-| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.122% | -0.144% | 0.150% | 0.163% | -0.159% | 0.177% | met |
-| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
-| wake_up_fast (stretch) | at most 25 us | 11.7 us | 15.1 us | 9.2 us | 12.4 us | 15.9 us | 9.8 us | met |
-| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.048% | 0.023% | 0.081% | 0.0016% | 0.0040% | 0.0016% | met |
-| active_current, VDD at zero input | at most 20 uA, tt | 9.47 uA | | | 9.53 uA | | | met |
-| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 46.3 nA | 52.2 nA | 56.3 nA | 57.9 nA | 57.3 nA | met |
-| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.87 to 0.81% | -0.92 to 0.78% | -0.84 to 0.82% | -0.87 to 0.79% | -0.94 to 0.78% | -0.84 to 0.79% | met |
-| integrator_phase_margin, lowest of three load currents | at least 60 deg | 80.4 deg | 84.7 deg | 75.6 deg | 74.4 deg | 79.0 deg | 69.4 deg | met |
-| bias_startup, reference current within 5% | at most 10 us | 1.11 us | 1.02 us | 0.88 us | 1.11 us | 1.02 us | 0.88 us | met |
-| model_period, model less transistors at zero input | within 2% | 0.50% | 0.37% | 0.61% | 0.07% | 0.00% | 0.30% | met |
-| model_duty, model less transistors at +0.5b, -0.5b | within 1% FS | -0.011, 0.043% | -0.016, 0.041% | -0.020, 0.059% | -0.043, 0.044% | -0.018, 0.055% | -0.029, 0.064% | met |
-| sndr (stretch), on the model | at least 44 dB | 57.5 dB | 58.8 dB | 56.7 dB | 58.0 dB | 58.0 dB | 56.5 dB | met |
+| period_typical, period at zero input | 19 to 21 us, tt | 19.76 us | | | 20.05 us | | | met |
+| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | -0.135% | -0.160% | 0.124% | 0.176% | -0.158% | 0.186% | met |
+| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.6 us | 10.1 us | met |
+| wake_up_fast (stretch) | at most 25 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.6 us | 10.1 us | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.035% | 0.044% | 0.079% | 0.018% | 0.0045% | 0.022% | met |
+| active_current, VDD at zero input | at most 20 uA, tt | 9.91 uA | | | 9.93 uA | | | met |
+| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 58.1 nA | 52.3 nA | 54.4 nA | 69.2 nA | 55.1 nA | met |
+| the same, 180 to 200 us after PD (no row) | | 6.3 nA | 6.8 nA | 6.8 nA | 6.6 nA | 7.2 nA | 7.2 nA | |
+| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.88 to 0.89% | -0.92 to 0.87% | -0.80 to 0.86% | -0.93 to 0.82% | -0.99 to 0.80% | -0.89 to 0.82% | met |
+| integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.5 deg | 84.8 deg | 73.6 deg | 73.2 deg | 78.9 deg | 67.1 deg | met |
+| bias_startup, reference current within 5% | at most 10 us | 1.97 us | 1.84 us | 1.46 us | 2.17 us | 2.33 us | 1.61 us | met |
+| model_period, model less transistors at zero input | within 2% | 0.64% | 0.57% | 0.51% | 0.22% | 0.18% | 0.34% | met |
+| model_duty, model less transistors at -0.5b, +0.5b | within 1% FS | -0.008, 0.060% | -0.020, 0.059% | 0.004, 0.060% | -0.066, 0.044% | -0.020, 0.060% | -0.059, 0.057% | met |
+| sndr (stretch), on the model | at least 44 dB | 58.0 dB | 58.5 dB | 56.8 dB | 58.4 dB | 58.0 dB | 56.9 dB | met |
+| comparator_delay_down and _up, the project's own | at most 120 ns, tt | | | | 97.1, 78.1 ns | | | met |
 | logic_bench, failures of the self-checking bench | 0 | | | | 0 | | | met |
 | logic_reset, unknown outputs of the reset test | 0 | | | | 0 | | | met |
 | flow_violations, routing DRC and antenna | 0 | | | | 0 | | | met |
 | flow_setup_slack, worst of slow and fast with 5% derate | at least 0 | | | | 4.271 ns | | | met |
 | flow_hold_slack, the same | at least 0 | | | | 0.105 ns | | | met |
-| core_conversion_error, the core's own configuration | within 2% FS | | | | 0.163% | -0.159% | 0.177% | met |
+| bias_startup, the drawn bias alone | at most 10 us | | | | 2.18 us | 2.32 us | 1.61 us | met |
+| bias_current_tt, _slow_cold, _fast_hot, the project's own | within 5% of 0.532, 0.434, 0.712 uA | | | | 0.532 uA | 0.434 uA | 0.712 uA | met |
+| core_conversion_error, the drawn core with the bias's schematic | within 2% FS | | | | 0.171% | -0.157% | 0.182% | met |
+| macro_conversion_error, the drawn macro alone | within 2% FS | | | | 0.172% | -0.158% | 0.184% | met |
+| nerasdm.area_um2, goal | at most 35,000 um2 | | | | 32,469 um2 | | | met |
 
-CI runs the offset row at tt only. The extracted offset at slow_cold and fast_hot comes from `make offset-corners`
-(below). The bias is not drawn, so its figures are equal in both columns. The status is that of the extracted
-core, which is what is signed off. The model rows in the schematic columns fit the model to the schematic blocks
-and compare it with the schematic macro. The logic and flow rows run once, and signoff files them under tt.
-Rin and Rf are sized for the drawn core: the extracted period is 20.43 us,
-19.55 us when the metal4 over the MIM plates (below) is taken out of the extracted netlist (the convert deck of
-that run at tt and zero input, rerun by hand with those two capacitors deleted), and 18.84 us on the schematic
-without any layout, below the limit, as expected of a schematic that lacks the layout's parasitics.
-`signoff run signoff/nerasdm_core.toml` of the same day, the drawn core alone, ended SIGNOFF PASS: zero DRC errors
-in the kit's KLayout deck and in Magic's full rules, an LVS match, 70,377 um2, core_conversion_error met at every
-corner, and its planted layout fault caught.
+The offset at slow_cold and fast_hot comes from `make offset-corners`, and CI runs the offset bench at tt alone.
+The model rows in the schematic columns fit the model to the schematic blocks and compare it with the schematic
+macro. The SNDR figures come from the sndr bench alone at its 50 ns maximum step (`signoff sim
+signoff/nerasdm.toml sndr --corner ...`, with and without `--schematic`), run after that signoff run, because the
+bench's step was halved once the signoff run had shown its 100 ns step to move the figure by 1.04 dB at tt (a
+design note gives the case). The logic and flow rows run once, and signoff files them under tt. The comparator delays bind at tt, and
+`make schematic` does not run the hysteresis bench. The window current at slow_cold rose from 55 to 69 nA when the
+bias mirror's decoupling capacitor was added, while the settled figure stayed near 7 nA. The macro's power-down
+current settles to about an eighth of the row's window figure.
 
 `signoff/pending` lists what is not met or not built, and `make test` prints it at the end. It is empty: every
-row of the specification is built and met.
+row of the specification is built and met on the whole extracted macro.
 
 ## Layout
 
-![Core layout](doc/nerasdm_core_layout.png)
+![Macro layout](doc/nerasdm_layout.png)
 
-`layout/nerasdm_core.tcl` draws the core in Magic with the kit's device generators, and `make layout` runs it into
-`build/layout`. The integrator (top), the Schmitt trigger (bottom left) and the driver (bottom right) are cells
-of their own, and the core places them and joins their pins. Within a block, devices stand in rows with a tap
-stripe below and above. Every source, drain and gate drops a metal1 stub straight onto a metal2 track of its net
-in the channel below or above its row, and nets that reach more than one channel run on metal3 trunks at the
-block's left side. Nothing is routed by search. The script reads every MOSFET's size and nets from the
-schematics in `cells/`, and a row that names a device the schematics lack stops the script.
+The whole macro is drawn: 211.44 by 153.56 um (32,469 um2), with the bias on the left and the core beside it.
+The integrator runs along the top, with the Rin and Rf strings at its left, the MIM array at its right, and the
+OTA's input pair between them. The Schmitt trigger and the driver sit under it, next to the OTA's output. `make
+layout` draws every cell from a script of its own in a fresh Magic session, with the kit's device generators
+and the primitives of `layout/draw.tcl`, and writes `build/layout/nerasdm.gds` and `nerasdm.lef` (never
+committed). Every device group and every wire stands at a written place, or at an offset from a placed device.
+Nothing is routed by search, and no track is assigned by a rule.
 
-| Structure | How it is drawn |
-|---|---|
-| OTA input pair | four 8/3 units a side in two rows, ABBA over BAAB, a dummy at each row end |
-| OTA loads and output PMOS | the four 3/7 load units ABBA in the middle of one row, six output units on each side, dummies at the ends |
-| Rin and Rf | 16 segments of 58.58 um each, interleaved segment by segment, with a shorted dummy at each end, and the nulling resistor after them |
-| Ra and Rb | 8 and 16 segments of 61.775 um, drawn Rb Ra Rb, with end dummies |
-| integrating capacitor | eight 24 um MIM units in a 4 by 2 array, top plates (X) joined above and bottom plates (Y) below |
-| Miller capacitor | one 30 um MIM unit between the resistors and the integrating capacitor |
+| Cell | Script | Size | Drawn as |
+|---|---|---|---|
+| nerasdm_bias | `layout/nerasdm_bias.tcl` | 44.4 x 73.7 um | the ratio device as eight 8/2 units around the diode unit in a 3 by 3 array, the PMOS mirror, its diode and the four outputs as 8/2 units in one row with end dummies, the 258 kOhm resistor in eight segments of 32.14 um with end dummies, the RDY delay and mirror decoupling MIM capacitors beside them |
+| nerasdm_integrator | `layout/nerasdm_integrator.tcl` | 148.54 x 99.56 um | the input pair as four 8/3 units a side in two facing rows (ABBA over BAAB) with X and VCM in the channel between them, loads and output PMOS in one row around their common centroid, Rin and Rf as 17 segments of 58.2 um interleaved segment by segment with end dummies, Rz in three segments, Cc and the eight 24 um capacitor units |
+| nerasdm_schmitt | `layout/nerasdm_schmitt.tcl` | 70 x 48 um | Rb Ra Rb as rows across the block with end dummies, the pair and its loads mirrored about the block's axis, each inner net under 5 fF of wiring |
+| nerasdm_driver | `layout/nerasdm_driver.tcl` | 56.1 x 20.4 um | the gate chain in one row, the reference and park switches at its Z end |
+| nerasdm_core | `layout/nerasdm_core.tcl` | 153.04 x 153.56 um | the three blocks over one channel of six written metal2 tracks, metal3 drops to the blocks |
+| nerasdm | `layout/nerasdm.tcl` | 211.44 x 153.56 um | bias and core, RDY and the bias lines across the gap, the PD pin's antenna diode, every port on a boundary pin, the LEF |
 
-Resistor strings are given in the script by their end nets, segment count and length. LVS merges each string and
-does not compare resistor bodies, so the script's count and length must match the schematic by hand, and only
-the extracted netlist shows a difference (the planted fault below is such a slip). `make layout` writes each
-block from its saved view in a fresh Magic session, because Magic drops the resistor implant from a generated
-cell that it writes a second time in one session. The picture above is made by
-`$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm_core.gds doc/nerasdm_core_layout.png` and is committed
-with that generator.
+| Pin | Layer | Edge | Place (um from the lower left corner) |
+|---|---|---|---|
+| PD | metal2 | left | y 13.85 to 14.35, with the kit's antenna diode beside it |
+| VCM | metal2 | left | y 78.95 to 79.45 |
+| VIN | metal2 | left | y 151.58 to 152.18 |
+| VREFP | metal3 | bottom | x 140.30 to 140.90 |
+| VREFN | metal3 | bottom | x 143.50 to 144.10 |
+| OUT | metal2 | bottom | x 190.33 to 190.93 |
+| VSS | metal3 | bottom | x 198.10 to 198.70 |
+| VDD | metal3 | bottom | x 200.10 to 200.70 |
 
-In the extracted netlist of the signoff run above, extraction adds 437 fF between the integrator's plates and
-82 fF across the Miller capacitor, because Magic counts the top plate's metal4 over the bottom plate's metal3,
-where the MIM top plate in fact shields them from each other. It adds 17 to 27 fF of wiring on each of the
-Schmitt trigger's inner nets. The comparator delay
-at each threshold rose from about 80 to about 210 ns at tt. Rin and Rf are centred between the signed-off netlist
-and the one without the plate overlap, so that the period holds either way. At release the falling edge of the
-switches' disable net kicks X and Y down by 60 to 80 mV for a few nanoseconds (x_low_mv of the ramp bench). It
-recovers within 1 us and is part of every wake-up figure.
+Magic writes the LEF with `lef write -hide`, so it holds the pins and one obstruction a layer from local
+interconnect to metal4 over the rest. Its size is set to the whole drawing, resistor implant included.
+
+Resistor strings are drawn segment by segment, and each schematic lists exactly the drawn segments. signoff's LVS
+merges a string and compares its length within 1%, and the extracted netlist holds every segment. Each MIM unit's
+top plate is contacted along one edge only, so that Magic no longer counts metal4 over the bottom plate: the
+extraction adds 40 fF between X and Y and 4.4 fF across the Miller capacitor, where the first drawing had 437 and
+82 fF. The period is centred on this one netlist. The Schmitt trigger's inner nets (left, right, decide and turn)
+carry 4.6, 4.8, 3.2 and 3.7 fF, which puts the comparator and driver delays at 97 and 78 ns at tt, against about
+210 ns in the first, channel-routed drawing of 182 by 388 um. The picture above is made by
+`$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm.gds doc/nerasdm_layout.png 700` and is committed with that
+generator.
 
 ## Corner mismatch and crossing runs
 
-Two more runs are make targets that CI does not call. Each was run once on 2026-12-20 with the core extracted,
-before the model and the counting logic were added. The circuits and the offset bench are the same since. The
-ramp and hysteresis benches have gained figures and the convert bench its word count since, and the figures
-below are of the parts that did not change.
+Two more runs are make targets that CI does not call. Each was run once on 2026-12-21 on this tree, with the
+whole macro drawn and extracted.
 
 `make offset-corners` runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and fast_hot
 (`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same bench at
@@ -128,8 +139,8 @@ tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
 
 | Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
 |---|---|---|---|---|
-| slow_cold | -0.083% FS | 0.861% FS | -0.944% FS | 0.779% FS |
-| fast_hot | -0.023% FS | 0.815% FS | -0.838% FS | 0.792% FS |
+| slow_cold | -0.094% FS | 0.897% FS | -0.992% FS | 0.803% FS |
+| fast_hot | -0.033% FS | 0.856% FS | -0.889% FS | 0.823% FS |
 
 `make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow
 (`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner ...`). That
@@ -142,33 +153,33 @@ configuration includes `signoff/nerasdm.toml` and adds four corners, each with V
 | slow_cold_low_passives | ss | 1.62 V | 0 C | low |
 | fast_hot_high_passives | ff | 1.98 V | 85 C | high |
 
-Every block works at every crossing, and bias_startup, integrator_phase_margin and conversion_error are met
-there. signoff also judges period_typical at each corner that it is given, although the specification sets that
-limit at tt only, because R and C move the period untrimmed. It is printed as missed at all four crossings, which
-is the one reason that `make crossings` ends with an error status.
+Every block works at every crossing, and bias_startup, integrator_phase_margin, conversion_error and the
+comparator delays are met there. signoff also judges period_typical at each corner that it is given, although
+the specification sets that limit at tt only, because R and C move the period untrimmed. It is printed as missed
+at all four crossings, which is the one reason that `make crossings` ends with an error status.
 
 | Figure | Bench | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_hot_high_passives |
 |---|---|---|---|---|---|
-| bias_startup (t_settle_us), at most 10 us | startup | 1.15 us | 0.98 us | 0.91 us | 1.09 us |
-| settling after the supply dip (t_settle_dip_us) | startup | 0.81 us | 0.33 us | 0.79 us | 0.51 us |
-| RDY after PD release (t_rdy_us) | startup | 3.17 us | 1.79 us | 2.48 us | 2.78 us |
-| bias output current (ib_ua) | startup | 0.434 uA | 0.653 uA | 0.562 uA | 0.501 uA |
-| bias current in PD (i_pd_na) | startup | 0.064 nA | 0.321 nA | 0.047 nA | 0.349 nA |
-| integrator_phase_margin (pm_deg), at least 60 deg | loop | 78.8 deg | 70.4 deg | 65.1 deg | 82.5 deg |
-| crossover of that copy (ugf_mhz) | loop | 1.39 MHz | 1.77 MHz | 1.68 MHz | 1.50 MHz |
-| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | 0.38 mV | -0.64 mV | -0.76 mV | 0.36 mV |
-| effective R C (kappa_us) | ramp | 11.56 us | 7.71 us | 6.93 us | 12.92 us |
-| integrator supply (i_int_ua) | ramp | 4.09 uA | 6.27 uA | 4.82 uA | 5.08 uA |
-| kick of X at release (x_low_mv) | ramp | -63 mV | -58 mV | -82 mV | -63 mV |
-| hysteresis (delta_mv) | hysteresis | 311.5 mV | 308.7 mV | 309.1 mV | 311.6 mV |
-| comparator and driver delays (td_dn_ns, td_up_ns) | hysteresis | 241, 223 ns | 196, 180 ns | 216, 218 ns | 235, 199 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 10.7, 8.7 ns | 12.7, 10.6 ns | 19.1, 15.7 ns | 8.2, 6.8 ns |
+| bias_startup (t_settle_us), at most 10 us | startup | 2.34 us | 1.86 us | 2.06 us | 2.20 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 1.52 us | 1.05 us | 0.91 us | 1.56 us |
+| RDY after PD release (t_rdy_us) | startup | 4.06 us | 2.50 us | 3.83 us | 3.33 us |
+| bias output current (ib_ua) | startup | 0.452 uA | 0.689 uA | 0.584 uA | 0.530 uA |
+| bias current in PD (i_pd_na) | startup | 0.107 nA | 0.366 nA | 0.085 nA | 0.398 nA |
+| integrator_phase_margin (pm_deg), at least 60 deg | loop | 77.6 deg | 69.1 deg | 64.4 deg | 74.5 deg |
+| crossover of that copy (ugf_mhz) | loop | 1.66 MHz | 2.12 MHz | 1.94 MHz | 2.79 MHz |
+| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | 0.36 mV | -0.64 mV | -0.76 mV | 0.34 mV |
+| effective R C (kappa_us) | ramp | 11.74 us | 7.75 us | 6.96 us | 13.11 us |
+| integrator supply (i_int_ua) | ramp | 4.34 uA | 6.74 uA | 5.11 uA | 5.45 uA |
+| kick of X at release (x_low_mv) | ramp | 0.5 mV | 3.5 mV | -23.4 mV | -3.4 mV |
+| hysteresis (delta_mv) | hysteresis | 304.4 mV | 302.9 mV | 302.9 mV | 304.6 mV |
+| comparator and driver delays (td_dn_ns, td_up_ns), at most 120 ns at tt | hysteresis | 106, 82 ns | 87, 69 ns | 92, 88 ns | 110, 73 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.6, 2.0 ns | 3.0, 2.4 ns | 4.3, 3.4 ns | 2.0, 1.6 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.21, 1.33 kOhm | 1.08, 1.41 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
-| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.59 uA | 2.34 uA | 1.93 uA | 1.92 uA |
-| current in PD (i_pd_na) | hysteresis | 1.24 nA | 1.59 nA | 1.15 nA | 1.55 nA |
-| period at zero input (period_us), period_typical binds at tt only | convert | 24.74 us | 16.60 us | 15.07 us | 27.51 us |
-| conversion_error (err_pct_fs) at -0.5b, 0, +0.5b, within 2% FS | convert | -0.109, 0.021, 0.148% FS | -0.111, 0.048, 0.202% FS | -0.212, -0.023, 0.178% FS | -0.076, 0.030, 0.133% FS |
-| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 7, 7, 6 | 3, 3, 3 |
+| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.62 uA | 2.44 uA | 1.98 uA | 1.98 uA |
+| current in PD (i_pd_na) | hysteresis | 0.81 nA | 1.06 nA | 0.80 nA | 1.01 nA |
+| period at zero input (period_us), period_typical binds at tt only | convert | 24.45 us | 16.18 us | 14.63 us | 27.25 us |
+| conversion_error (err_pct_fs), lowest and highest of -0.5b, 0, +0.5b, within 2% FS | convert | -0.131, 0.144% FS | -0.125, 0.182% FS | -0.250, 0.177% FS | -0.078, 0.128% FS |
+| settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 7, 7, 6 | 4, 3, 3 |
 
 ## Using it
 
@@ -179,20 +190,23 @@ SIGNOFF OPEN has met everything except the items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the core and its three blocks into `build/layout/*.gds` |
+| `make layout` | Draws the bias, the core's three blocks, the core and the whole macro into `build/layout/*.gds`, and writes `build/layout/nerasdm.lef` |
 | `make osdi` | Compiles the Verilog-A model into `build/model/nerasdm.osdi` |
 | `make cosim` | Compiles `nerasdm_tdc` and the convert bench's word readers for d_cosim into `build/cosim` |
 | `make flow` | Takes the counting logic through the stock OpenROAD flow in `build/flow` and prints its violations and slack |
 | `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
-| `make test` | Installs the Python packages, runs the Python tests, draws the core, builds the model and the readers, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make test` | Installs the Python packages, runs the Python tests, draws the macro, builds the model and the readers, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
 | `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis, model, model_figures, sndr, logic, reset) |
 | `make offset-corners`, `make crossings` | The runs of the section below |
 | `make schematic`, `make currents`, `make model-figures` | The datasheet's schematic columns, its active current at slow_cold and fast_hot, and its model columns |
 | `make plots` | Draws the datasheet's curves from the run folders of `make test` and `make currents` |
 
-CI runs `.ci/run`, which installs what it uses and then calls `make test`. Two configurations are signed off:
-`signoff/nerasdm.toml` (kind models) holds every row of the macro, and `signoff/nerasdm_core.toml` (kind analog)
-holds the drawn core with its DRC, LVS and one row of its own.
+CI runs `.ci/run`, which installs what it uses, then calls `make run` on its clean checkout, as a new user would,
+and then `make test`. Four configurations are signed off. `signoff/nerasdm.toml` (kind models) holds every row
+of the macro on the whole extracted macro. `signoff/nerasdm_bias.toml`, `signoff/nerasdm_core.toml` and
+`signoff/nerasdm_macro.toml` (kind analog) hold the drawn bias, core and macro, each with its DRC, LVS, rows of
+its own and a planted fault, and the macro's with its LEF and its area goal. `make test` runs the whole macro's
+configuration in the background beside the other three and prints its report when it ends.
 
 ## Ports
 
@@ -211,33 +225,34 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | Block | File | Content |
 |---|---|---|
-| bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm, 0.25 uA a branch), start-up injector gated by PD and a current detector, bias-ready output RDY, four 0.5 uA outputs of which two are spares for a second channel |
-| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with 76 kOhm nulling resistor |
-| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.95 MOhm in 16 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
+| bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm in eight segments, 0.27 uA a branch at tt), start-up injector gated by PD and a current detector, bias-ready output RDY, a decoupling capacitor on the mirror gate, four outputs of twice the branch current of which two are spares for a second channel |
+| OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with a 74 kOhm nulling resistor in three segments |
+| integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.97 MOhm in 17 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
 | Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units of four segments each, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
 | driver | `nerasdm_driver.sp` | break-before-make gates from VREFP and VREFN to Z, Z park gate to VCM, OUT buffer held low in PD |
-| core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver, with YOTA joined to Y, drawn |
-| top | `nerasdm.sp` | bias and core, with RDY as the enable of the core |
+| core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver, with YOTA joined to Y |
+| top | `nerasdm.sp` | bias and core, with RDY as the enable of the core and the kit's antenna diode on PD, drawn |
 
 The block benches give these figures on the extracted blocks. In each, the bias block is released through its
 PD input and its RDY enables the block, and every block drives its real next stage. They come from
-`signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-20.
+`signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-21 on this
+tree.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bias output current (ib_ua) | startup | 0.506 uA | 0.417 uA | 0.674 uA |
-| bias current of its own (i_core_ua) | startup | 0.571 uA | 0.467 uA | 0.763 uA |
-| RDY after PD release (t_rdy_us) | startup | 2.44 us | 3.60 us | 1.71 us |
-| settling after the supply dip (t_settle_dip_us) | startup | 0.60 us | 0.64 us | 0.29 us |
-| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 4.78 uA | 3.82 uA | 6.65 uA |
-| effective R C (kappa_us) | ramp | 9.52 us | 11.62 us | 7.70 us |
-| kick of X at release (x_low_mv) | ramp | -59 mV | -77 mV | -62 mV |
-| hysteresis (delta_mv) | hysteresis | 310.2 mV | 312.0 mV | 309.0 mV |
-| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 206, 220 ns | 261, 257 ns | 163, 200 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 11.7, 9.6 ns | 19.0, 15.7 ns | 8.2, 6.8 ns |
+| bias output current (ib_ua) | startup | 0.532 uA | 0.434 uA | 0.712 uA |
+| bias current of its own (i_core_ua) | startup | 0.565 uA | 0.458 uA | 0.761 uA |
+| RDY after PD release (t_rdy_us) | startup | 3.27 us | 5.47 us | 2.16 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 1.31 us | 1.53 us | 1.06 us |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 5.12 uA | 4.07 uA | 7.14 uA |
+| effective R C (kappa_us) | ramp | 9.61 us | 11.79 us | 7.73 us |
+| kick of X at release (x_low_mv) | ramp | 1.4 mV | -23.2 mV | -2.1 mV |
+| hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.7 mV | 302.9 mV |
+| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 78, 97 ns | 104, 109 ns | 59, 94 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.8, 2.1 ns | 4.3, 3.4 ns | 2.0, 1.6 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
-At PD release the bias starts first. RDY rises 1.7 to 3.6 us later (startup bench) and releases the integrator
+At PD release the bias starts first. RDY rises 2.2 to 5.5 us later (startup bench) and releases the integrator
 short, Z (to VREFP) and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high
 pulse already has its full width.
 
@@ -251,7 +266,7 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 | wake | PD releases at -0.5b, 0 and +0.5b, and a 1 us PD pulse at 35 us while the loop runs at -0.5b, each run 123 us after its last release, with the worst case as the figure |
 | linearity | nine DC steps across full scale, each six periods of its input at 30 us, 1.86 ms |
 | active | mean VDD current over two periods, running at zero input |
-| powerdown | PD entered at 40 us from a loop running at full-scale input, mean current of VDD, VIN, VCM, VREFP and VREFN from 20 to 40 us after PD rose |
+| powerdown | PD entered at 40 us from a loop running at full-scale input, mean current of VDD, VIN, VCM, VREFP and VREFN from 20 to 40 us after PD rose (the row's figure), and the same from 180 to 200 us after (i_settled_na) |
 | offset | zero input for 162 us, settled pairs as in convert, in 30 fixed-seed mismatch samples at tt |
 | loop | Tian probe between YOTA and Y of the extracted integrator, with the real bias and Schmitt trigger, a 1 GH choke from Y to VIN and 1 F from VIN to VCM for the operating point, and 0 and plus and minus 1.5 uA of load at Y |
 | startup | a 100 us supply ramp, a PD pulse, and a dip to 0.5 V for 20 us with PD low, with an OTA and a Schmitt trigger on each pair of bias outputs, and the latest of the three settling times as the figure |
@@ -259,7 +274,8 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 
 PD comes from a kit buffer (sky130_fd_sc_hd__buf_1) on the logic supply, driven with 1 ns edges, in every bench
 that has it. The current after PD entry falls roughly as 1/t while the OTA's PMOS gates drift towards VDD, so the
-powerdown figure is the mean over the stated window and not the peak after entry.
+powerdown figure is the mean over the stated window and not the peak after entry, and the settled current is
+about an eighth of it.
 
 ## Decoder
 
@@ -291,7 +307,7 @@ it through `[spice] osdi`, and CI compiles it with `make osdi`.
 |---|---|
 | model | `python3 -m nerasdm.model`: the ramp and hysteresis benches on the transistors, the parameters fitted to their figures, then the macro and the model on one deck (`benches/model.sp`) at -0.5b, 0 and +0.5b, and the period and duty errors of the model |
 | model_figures | the same fit, then the macro's own convert, wake and linearity benches on the model (not run by CI; `make model-figures`) |
-| sndr | the same fit, .noise on the transistor integrator (`benches/noise.sp`), then the model for 37.5 ms with a 250 Hz sine at 0.4b and the input noise injected as seeded Gaussian steps, at the maximum step of 100 ns and at half of it (`benches/sndr.sp`) |
+| sndr | the same fit, .noise on the transistor integrator (`benches/noise.sp`), then the model for 37.5 ms with a 250 Hz sine at 0.4b and the input noise injected as seeded Gaussian steps, at the maximum step of 50 ns and at half of it (`benches/sndr.sp`) |
 
 The sndr bench counts OUT at 20 MHz, decodes each pair, holds its value over the pair, low-passes the result
 with a 4 ms Blackman-windowed sinc at 1 kHz, and samples it at 2 kS/s from 3 to 35 ms, eight whole cycles
@@ -372,7 +388,7 @@ After the flow, `flow/report.tcl` loads `6_final.odb` with both corners, the SDC
 parasitics (`6_final.spef`, from OpenRCX with the platform's one rule set) and prints the figures below. It stops
 with an error when the detailed router's report (`5_route_drc.rpt`) or its log's final count is missing or the two
 disagree, when `check_setup` finds an unconstrained path, or when a net lacks parasitics. These figures come from
-the flow bench of `signoff run signoff/nerasdm.toml` in `make test` on 2026-12-20 on this tree. signoff labels
+the flow bench of `signoff run signoff/nerasdm.toml` in `make signoff` on 2026-12-21 on this tree (the logic and its flow are unchanged since 2026-12-20, and both runs gave the same figures). signoff labels
 that run tt, and the script times its own two corners. A run takes 2 to 2.5 minutes on 2 cores.
 
 | Figure | Printed as | Value | Limit |
@@ -396,16 +412,22 @@ build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds doc/nerasdm_tdc_layout.
 
 ## Faults
 
-`signoff run` plants five faults in a copy of the project, each a slip a designer could make, redraws the layout
-where the slip touches it, and requires that a row then fails.
+`signoff run` plants seven faults in a copy of the project, each a slip a designer could make, redraws the
+layout where the slip touches it, and requires that a check or row then fails.
 
-| Configuration | Patch | Slip | Row that catches it |
+| Configuration | Patch | Slip | Check or row that catches it |
 |---|---|---|---|
-| nerasdm | `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, so it conducts through PD | powerdown_current |
+| nerasdm | `tests/faults/startup_ignores_pd.patch` | start-up injector gated by the detector alone, in the schematic and the drawing, so it conducts through PD | powerdown_current |
 | nerasdm | `tests/faults/short_rb_string.patch` | three Rb units where four belong, in the schematic and the drawing, so Ra/Rb is 2/3 | period_typical |
-| nerasdm | `tests/faults/core_bias_shared.patch` | both of the core's bias inputs fed from the OTA's reference output | model_period |
+| nerasdm | `tests/faults/core_bias_shared.patch` | both of the core's bias inputs fed from the OTA's reference output, in the schematic and the top's drawing | model_period |
 | nerasdm | `tests/faults/overrun_without_move.patch` | overrun taken without the move term | logic_bench |
-| nerasdm_core | `tests/faults/rin_segment_left_out.patch` | one Rin segment left out of the drawn interleave, which LVS does not see | core_conversion_error |
+| nerasdm_core | `tests/faults/rin_segment_left_out.patch` | one Rin segment shorted out of the drawn interleave | core_conversion_error (LVS sees the shorter string too) |
+| nerasdm_bias | `tests/faults/bias_segment_left_out.patch` | one of the bias resistor's eight segments left out of the drawing, so the current is 14% high | bias_current_tt (LVS sees the shorter string too) |
+| nerasdm_macro | `tests/faults/pin_labels_exchanged.patch` | the VREFP and VREFN pin labels of the top exchanged | LVS |
+
+bias_startup settles against the bias's own final current and cannot see a wrong resistor, so the bias's
+configuration holds ib_ua of the startup bench within 5% of the schematic's value at each corner (0.532 uA at tt,
+0.434 uA at slow_cold and 0.712 uA at fast_hot), in three rows of the project's own.
 
 ## Documents
 
