@@ -363,6 +363,7 @@ Notes on the table:
   columns fit the model to the schematic blocks, and the schematic
   model run gave 58.0, 58.5 and 56.8 dB of SNDR. The SNDR figures come from the sndr bench alone at its 50 ns
   maximum step, run after the signoff run, because that run's 100 ns step moved the figure by 1.04 dB at tt.
+  The CI run of this tree in a fresh clone gave the same figures.
 - The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
   row binds it, but the convert bench fails if a settled word differs from its edges by more than one count.
 
@@ -490,8 +491,9 @@ of the counting clock, and a run at half the 50 ns maximum step agrees within 0.
 Curves
 ------
 
-Every curve below comes from the run folders of ``make test`` (``signoff run``, whole extracted macro) and
-``make currents`` of 2026-12-21 on this tree, drawn by ``make plots`` (``doc/plots.py``).
+Every curve below comes from the run folders of ``make test`` in the CI run of this tree in a fresh clone
+(``signoff run``, whole extracted macro) and of ``make currents``, both of 2026-12-21, drawn by ``doc/plots.py``
+as ``make plots`` does.
 
 .. figure:: duty_linearity.png
 

@@ -72,10 +72,11 @@ resistors and capacitors, and fast_hot is ff, 1.98 V, 85 C with low ones.
 
 The offset at slow_cold and fast_hot comes from `make offset-corners`, and CI runs the offset bench at tt alone.
 The model rows in the schematic columns fit the model to the schematic blocks and compare it with the schematic
-macro. The SNDR figures come from the sndr bench alone at its 50 ns maximum step (`signoff sim
-signoff/nerasdm.toml sndr --corner ...`, with and without `--schematic`), run after that signoff run, because the
-bench's step was halved once the signoff run had shown its 100 ns step to move the figure by 1.04 dB at tt (a
-design note gives the case). The logic and flow rows run once, and signoff files them under tt. The comparator delays bind at tt, and
+macro. The bench's maximum step was halved to 50 ns after that signoff run, whose 100 ns step moved the SNDR by
+1.04 dB at tt (a design note gives the case), so the SNDR figures come from the sndr bench alone at 50 ns
+(`signoff sim signoff/nerasdm.toml sndr --corner ...`, with and without `--schematic`). The CI run of this tree in
+a fresh clone gave the same three extracted-fit figures, and every other figure of the extracted columns
+unchanged. The logic and flow rows run once, and signoff files them under tt. The comparator delays bind at tt, and
 `make schematic` does not run the hysteresis bench. The window current at slow_cold rose from 55 to 69 nA when the
 bias mirror's decoupling capacitor was added, while the settled figure stayed near 7 nA. The macro's power-down
 current settles to about an eighth of the row's window figure.
