@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] draw.tcl]
 #   core  153.0 x 153.6  at 58.4 0, its references, output and supplies on the bottom edge
 # Wires between the blocks run on metal2 across and metal3 along the 7 um gap between them.
 
-proc via2 {x y} { via_at via2 $x $y 0.4 }
 
 if {[catch {
     load nerasdm
@@ -20,39 +19,39 @@ if {[catch {
 
     # IBOTA up a short jog to the integrator's mirror
     wire metal2 0.5 51.0 64.8 53.0 64.8
-    via2 53.0 64.8
+    v2 53.0 64.8
     wire metal3 0.4 53.0 64.8 53.0 66.0
-    via2 53.0 66.0
+    v2 53.0 66.0
     wire metal2 0.5 53.0 66.0 58.8 66.0
 
     # IBCMP down the gap to the Schmitt trigger's mirror
     wire metal2 0.5 51.0 66.8 54.5 66.8
-    via2 54.5 66.8
+    v2 54.5 66.8
     wire metal3 0.4 54.5 66.8 54.5 0.9
     wire metal3 0.6 54.5 0.9 58.8 0.9
 
     # VDD from the bias's left pin, up the margin and over the bias to the core's left port
     wire metal2 0.6 2.5 0.5 7.5 0.5
-    via2 2.5 0.5
+    v2 2.5 0.5
     wire metal3 0.4 2.5 0.5 2.5 76.0
-    via2 2.5 76.0
+    v2 2.5 76.0
     wire metal2 0.4 2.5 76.0 57.2 76.0
-    via2 57.2 76.0
+    v2 57.2 76.0
     wire metal3 0.4 57.2 76.0 57.2 52.8
-    via2 57.2 52.8
+    v2 57.2 52.8
     wire metal2 0.4 57.2 52.8 58.8 52.8
 
     # VSS the same way, jumping the VDD riser on metal2
     wire metal3 0.6 4.5 30.5 7.5 30.5
-    via2 4.5 30.5
+    v2 4.5 30.5
     wire metal2 0.4 1.0 30.5 4.5 30.5
-    via2 1.0 30.5
+    v2 1.0 30.5
     wire metal3 0.4 1.0 30.5 1.0 77.0
-    via2 1.0 77.0
+    v2 1.0 77.0
     wire metal2 0.4 1.0 77.0 56.0 77.0
-    via2 56.0 77.0
+    v2 56.0 77.0
     wire metal3 0.4 56.0 77.0 56.0 52.0
-    via2 56.0 52.0
+    v2 56.0 52.0
     wire metal2 0.4 56.0 52.0 58.8 52.0
 
     # PD from its pin to the bias, with the kit's antenna diode at the pin

@@ -73,15 +73,8 @@ proc riser {x args} {
     foreach y $ys { via_at via2 $x $y 0.4 }
 }
 
-# Paint a tap stripe of diffusion, contacts and local interconnect
-proc tap {kind x1 y x2} {
-    paint_box $kind $x1 $y $x2 [expr {$y + 0.5}]
-    paint_box ${kind}cont [expr {$x1 + 0.1}] [expr {$y + 0.165}] [expr {$x2 - 0.1}] [expr {$y + 0.335}]
-    paint_box locali [expr {$x1 + 0.1}] [expr {$y + 0.085}] [expr {$x2 - 0.1}] [expr {$y + 0.415}]
-}
-
 # Join a tap stripe to a metal1 wire that crosses it
-proc tie {x y} { via_at viali $x $y 0.17 0.17 }
+proc tap_contact {x y} { via_at viali $x $y 0.17 0.17 }
 
 proc draw {} {
     global nfet pfet term
@@ -114,7 +107,7 @@ proc draw {} {
     } {
         mos $name $nfet $x $y_n $w $l bottom
     }
-    tap psubdiff 4.6 $y_ptap 29.6
+    stripe psubdiff 4.6 29.6 $y_ptap
 
     # Place the logic's P row, gates facing the middle channel, x at the diffusion's left edge
     foreach {name x w l} {
@@ -123,7 +116,7 @@ proc draw {} {
     } {
         mos $name $pfet [expr {$x - 0.18}] $y_p $w $l top
     }
-    tap nsubdiff 4.6 $y_ntap 25.8
+    stripe nsubdiff 4.6 25.8 $y_ntap
     paint_box nwell 4.3 [expr {$y_ntap - 0.3}] 26.1 10.1
 
     # Lay the logic's supply rails and tie them to the left rails
@@ -135,11 +128,11 @@ proc draw {} {
     # Bring the sources to the rails, tying each tap where a source wire crosses it
     foreach name {Menn Mnor_pd_n Mnor_det_n Msense_reset Msense_n Mclamp_n Mdelay_hold Mdelay_reset Mrdy1_n Mrdy2_n} {
         reach $name.s $y_vss
-        tie [centre_x $name.s] [expr {$y_ptap + 0.25}]
+        tap_contact [centre_x $name.s] [expr {$y_ptap + 0.25}]
     }
     foreach name {Menp Mnor_pd Mclamp_p Msense_p Mdelay_p Mrdy1_p Mrdy2_p} {
         reach $name.s $y_vdd
-        tie [centre_x $name.s] [expr {$y_ntap + 0.25}]
+        tap_contact [centre_x $name.s] [expr {$y_ntap + 0.25}]
     }
 
     # List the drains below the P row
@@ -249,15 +242,15 @@ proc draw {} {
     via_at via2 $x_vss $y_diode_vss 0.4
 
     # Ring the array with a tap, tied to the diode's VSS track
-    tap psubdiff 4.4 26.8 15.0
-    tap psubdiff 4.4 56.1 15.0
+    stripe psubdiff 4.4 15.0 26.8
+    stripe psubdiff 4.4 15.0 56.1
     paint_box psubdiff 4.4 26.8 4.9 56.6
     paint_box psubdiffcont 4.565 27.4 4.735 56.0
     paint_box locali 4.485 26.9 4.815 56.5
     paint_box psubdiff 14.5 26.8 15.0 56.6
     paint_box psubdiffcont 14.665 27.4 14.835 56.0
     paint_box locali 14.585 26.9 14.915 56.5
-    tie 4.65 $y_diode_vss
+    tap_contact 4.65 $y_diode_vss
     paint_box metal1 4.52 [expr {$y_diode_vss - 0.16}] 4.78 [expr {$y_diode_vss + 0.16}]
     via_at via1 4.65 $y_diode_vss 0.26 0.32
 
@@ -379,13 +372,13 @@ proc draw {} {
 
     # Tie the dummies' gates to their sources and on to the tap stripe above
     set y_ntop [expr {$y_row + 9.2}]
-    tap nsubdiff 4.6 $y_ntop 40.5
+    stripe nsubdiff 4.6 40.5 $y_ntop
     foreach name {Mdummy_l Mdummy_r} {
         lassign $term($name.s) a - c e2
         lassign $term($name.g) - b - e
         paint_box metal1 $a $e2 $c [expr {$y_ntop + 0.4}]
         paint_box metal1 $a $b [expr {$a + 0.6}] $e
-        tie [centre_x $name.s] [expr {$y_ntop + 0.25}]
+        tap_contact [centre_x $name.s] [expr {$y_ntop + 0.25}]
     }
     paint_box nwell 4.3 $y_row 40.8 [expr {$y_ntop + 0.7}]
 

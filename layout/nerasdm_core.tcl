@@ -9,8 +9,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # Channel tracks run on metal2 and every drop to a block on metal3, so they cross freely.
 
 proc track {x1 x2 y} { wire metal2 0.4 $x1 $y $x2 $y }
-proc drop {x y1 y2} { wire metal3 0.4 $x $y1 $x $y2 }
-proc via2 {x y} { via_at via2 $x $y 0.4 }
 
 if {[catch {
     load nerasdm_core
@@ -21,64 +19,64 @@ if {[catch {
 
     # VCM: Schmitt trigger and driver on the second track, up the left margin to the integrator
     track 1.5 86.805 49.6
-    drop 40.0 47.4 49.6
-    via2 40.0 49.6
-    drop 86.805 19.8 49.6
-    via2 86.805 49.6
-    drop 1.5 49.6 79.2
-    via2 1.5 49.6
-    via2 1.5 79.2
+    m3v 40.0 47.4 49.6
+    v2 40.0 49.6
+    m3v 86.805 19.8 49.6
+    v2 86.805 49.6
+    m3v 1.5 49.6 79.2
+    v2 1.5 49.6
+    v2 1.5 79.2
     paint_box metal2 0 78.95 5.5 79.45
 
     # Z: Schmitt trigger's Rb end, integrator's Rf end and driver output, on the lowest track away from Y
     # The Schmitt trigger's Y runs on metal3 just under its Z pin, so Z leaves that pin on metal2.
     track 70.8 84.0 48.8
     wire metal2 0.4 70.8 47.6 70.8 48.8
-    drop 74.5 54.5 48.8
-    via2 74.5 48.8
-    via2 84.0 20.1
-    drop 84.0 20.1 48.8
-    via2 84.0 48.8
+    m3v 74.5 54.5 48.8
+    v2 74.5 48.8
+    v2 84.0 20.1
+    m3v 84.0 20.1 48.8
+    v2 84.0 48.8
 
     # Y: OTA output, integrator's bottom plates and the divider's Ra end
     track 29.5 63.0 50.4
-    drop 29.5 54.5 50.4
-    via2 29.5 50.4
-    drop 47.5 54.5 50.4
-    via2 47.5 50.4
-    drop 63.0 47.4 50.4
-    via2 63.0 50.4
+    m3v 29.5 54.5 50.4
+    v2 29.5 50.4
+    m3v 47.5 54.5 50.4
+    v2 47.5 50.4
+    m3v 63.0 47.4 50.4
+    v2 63.0 50.4
 
     # EN: up the left margin to the integrator and the Schmitt trigger, along a track to the driver
-    drop 3.0 19.15 74.0
+    m3v 3.0 19.15 74.0
     wire metal3 0.6 3.0 74.0 6.0 74.0
-    via2 3.0 19.15
+    v2 3.0 19.15
     wire metal2 0.6 3.0 19.15 5.5 19.15
-    via2 3.0 23.0
+    v2 3.0 23.0
     paint_box metal2 0 22.75 3.2 23.25
     track 3.0 77.5 51.2
-    via2 3.0 51.2
-    via2 77.5 51.2
-    drop 77.5 51.2 11.6
+    v2 3.0 51.2
+    v2 77.5 51.2
+    m3v 77.5 51.2 11.6
     wire metal3 0.6 77.5 11.6 81.1 11.6
 
     # C: Schmitt trigger's output into the driver across the gap
     wire metal2 0.6 74.5 10.18 76.0 10.18
-    via2 76.0 10.18
-    drop 76.0 10.18 7.6
+    v2 76.0 10.18
+    m3v 76.0 10.18 7.6
     wire metal3 0.6 76.0 7.6 81.1 7.6
 
     # supplies: a track each, to the core's left edge for the bias and down the right margin
     track 0.2 140.0 52.0
     track 0.2 144.5 52.8
-    foreach x {5.5 108.5 136.0 140.0} { via2 $x 52.0 }
-    foreach x {8.5 134.0 142.0 144.5} { via2 $x 52.8 }
-    drop 5.5 47.4 52.0
-    drop 8.5 47.4 52.8
-    drop 108.5 54.5 52.0
-    drop 144.5 54.5 52.8
-    drop 136.0 19.8 52.0
-    drop 134.0 19.8 52.8
+    foreach x {5.5 108.5 136.0 140.0} { v2 $x 52.0 }
+    foreach x {8.5 134.0 142.0 144.5} { v2 $x 52.8 }
+    m3v 5.5 47.4 52.0
+    m3v 8.5 47.4 52.8
+    m3v 108.5 54.5 52.0
+    m3v 144.5 54.5 52.8
+    m3v 136.0 19.8 52.0
+    m3v 134.0 19.8 52.8
     wire metal3 0.6 140.0 0.3 140.0 52.0
     wire metal3 0.6 142.0 0.3 142.0 52.8
 

@@ -3,28 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
-# Place a kit transistor and keep its terminals
-# Diffusion contacts are kept as strips numbered from the left, and the gate contact as one pad.
-# Sources and drains leave on the side away from the gate pad, or through a via near the strip's
-# end that faces the gate.
-
-proc mos {name model x y w l gate} {
-    global devices
-    set top [expr {$gate eq "top"}]
-    set placed [generate $name $model $x $y [list w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]]
-    set contact [expr {[string match *nfet* $model] ? "ndiffc" : "pdiffc"}]
-    set strips {}
-    foreach rect [dict get $placed $contact] {
-        lassign $rect a b c d
-        lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
-    }
-    dict set devices $name strips $strips
-    dict set devices $name pad [bounds [dict get $placed polycont]]
-    set all {}
-    dict for {layer rects} $placed { lappend all {*}$rects }
-    dict set devices $name box [bounds $all]
-}
-
 # Look up strips, pads and edges
 proc right_edge {name} { global devices; return [lindex [dict get $devices $name box] 2] }
 

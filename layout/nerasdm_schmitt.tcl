@@ -3,51 +3,20 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 source [file join [file dirname [file normalize [info script]]] devices.tcl]
 
-# Place a kit transistor and keep its terminals
-# Diffusion contacts are kept as strips numbered from the left, and the gate contact as one pad.
-# Sources and drains leave on the side away from the gate pad, or through a via near the strip's
-# end that faces the gate.
-proc mos {name model x y w l {gate top} {fingers 1}} {
-    global devices
-    set top [expr {$gate eq "top"}]
-    set placed [generate $name $model $x $y \
-        [list w $w l $l nf $fingers guard 0 topc $top botc [expr {!$top}]]]
-    set contact [expr {[string match *nfet* $model] ? "ndiffc" : "pdiffc"}]
-    set strips {}
-    foreach rect [dict get $placed $contact] {
-        lassign $rect a b c d
-        lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
-    }
-    dict set devices $name strips $strips
-    dict set devices $name pad [bounds [dict get $placed polycont]]
-    dict set devices $name gate $gate
-}
-
 # Place a load transistor with a small gate contact of its own below the channel
 # The generator's gate contact spans the whole 1 um gate length. A contact of minimum size saves
 # about 0.1 fF on each gate, which keeps left and right under 5 fF.
 proc load_mos {name model x y w l} {
     global devices
-    box [um $x] [um $y] [um $x] [um $y]
-    set defaults [sky130::${model}_defaults]
-    foreach {key value} [list w $w l $l nf 1 guard 0 topc 0 botc 0] { dict set defaults $key $value }
-    magic::gencell sky130::$model $name {*}$defaults
-    select cell $name
-    move to [um $x] [um $y]
-    set rects [cell_rects [instance list celldef $name]]
-    set all {}
-    dict for {layer list} $rects { lappend all {*}$list }
-    lassign [bounds $all] x1 y1
-    set dx [expr {$x - $x1}]
-    set dy [expr {$y - $y1}]
+    set placed [generate $name $model $x $y [list w $w l $l nf 1 guard 0 topc 0 botc 0]]
     set strips {}
-    foreach rect [lsort -real -index 0 [dict get $rects pdiffc]] {
+    foreach rect [dict get $placed pdiffc] {
         lassign $rect a b c d
-        lappend strips [list [expr {($a + $c) / 2.0 + $dx}] [expr {$b + $dy}] [expr {$d + $dy}]]
+        lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
     }
-    lassign [bounds [dict get $rects pmoslvt]] a b c d
-    set x_gate [expr {($a + $c) / 2.0 + $dx}]
-    set y_diff [expr {$b + $dy}]
+    lassign [bounds [dict get $placed pmoslvt]] a b c d
+    set x_gate [expr {($a + $c) / 2.0}]
+    set y_diff $b
 
     # Draw the poly head, contact and pad
     paint_box poly [expr {$x_gate - 0.165}] [expr {$y_diff - 0.455}] [expr {$x_gate + 0.165}] [expr {$y_diff - 0.1}]
