@@ -92,7 +92,7 @@ The whole macro is drawn: 211.44 by 153.56 um (32,469 um2), with the bias on the
 The integrator runs along the top, with the Rin and Rf strings at its left, the MIM array at its right, and the
 OTA's input pair between them. The Schmitt trigger and the driver sit under it, next to the OTA's output. `make
 layout` draws every cell from a script of its own in a fresh Magic session, with the kit's device generators
-and the primitives of `layout/draw.tcl`, and writes `build/layout/nerasdm.gds` and `nerasdm.lef` (never
+and the primitives of `layout/draw.tcl` (with `layout/devices.tcl` for the Schmitt trigger and the driver), and writes `build/layout/nerasdm.gds` and `nerasdm.lef` (never
 committed). Every device group and every wire stands at a written place, or at an offset from a placed device.
 Nothing is routed by search, and no track is assigned by a rule.
 
