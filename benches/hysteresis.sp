@@ -17,15 +17,15 @@ Vrefn refn_source 0 PWL(0 0 100n {vcm-b})
 Rrefn refn_source refn_sense 1k
 Vsensen refn_sense vrefn 0
 
-* release PD after 2 us through a kit buffer, so RDY enables the blocks as in the macro
+* release PD after 2 us through a kit buffer, so the bias's EN enables the blocks as in the macro
 Vpd pd_drive 0 PWL(0 {vdd} 2u {vdd} 2.001u 0)
 Xpd pd_drive 0 0 vdd_load vdd_load pd sky130_fd_sc_hd__buf_1
 
 * bias on its own supply
 Vbias vdd_bias 0 PWL(0 0 100n {vdd})
-Xbias vdd_bias 0 pd en ibota ib ibspare1 ibspare2 nerasdm_bias
+Xbias vdd_bias 0 pd vdd_bias en en2 ibota ib ibota2 ibcmp2 nerasdm_bias
 
-* sweep Y across both thresholds at 0.05 V/us, from 8 us when RDY has risen at every corner
+* sweep Y across both thresholds at 0.05 V/us, from 8 us when EN has risen at every corner
 Vy y_source 0 PWL(0 0 100n {vcm} 8u {vcm} 17u {vcm-0.45} 35u {vcm+0.45} 53u {vcm-0.45} 71u {vcm+0.45} 75u {vcm+0.25})
 Ry y_source y 1k
 

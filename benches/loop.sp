@@ -9,7 +9,7 @@
 .subckt loop_copy vdd vcms ota y
 RVCM vcms vcm 1k
 RZ vcms z 1k
-XBIAS vdd 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
+XBIAS vdd 0 0 vdd rdy rdy2 ib ibcmp ibota2 ibcmp2 nerasdm_bias
 XINT vdd 0 vin z vcm y ota ib vdd nerasdm_integrator
 
 * give .op a path from Y back to the virtual ground through Rin

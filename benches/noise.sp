@@ -12,7 +12,7 @@ RZ vcms z 1k
 VIN vin_source 0 DC {vcm} AC 1
 
 * integrator with its comparator load, enabled
-XBIAS vdd 0 0 rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
+XBIAS vdd 0 0 vdd rdy rdy2 ib ibcmp ibota2 ibcmp2 nerasdm_bias
 XINT vdd 0 vin z vcm y y ib vdd nerasdm_integrator
 XSCHMITT vdd 0 y z vcm c ibcmp vdd nerasdm_schmitt
 

@@ -12,14 +12,14 @@ RVIN vcms vin 1k
 RVCM vcms vcm 1k
 RZ refp z 1k
 
-* release PD at 0.5 us through a kit buffer, so RDY enables the integrator as in the macro
+* release PD at 0.5 us through a kit buffer, so the bias's EN enables the integrator as in the macro
 VLOGIC vlogic 0 {vdd}
 VPD pd_drive 0 PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
 XPD pd_drive 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 * bias on its own supply
 VBIAS vdd_bias 0 {vdd}
-XBIAS vdd_bias 0 pd rdy ib ibcmp ibspare1 ibspare2 nerasdm_bias
+XBIAS vdd_bias 0 pd vdd_bias rdy rdy2 ib ibcmp ibota2 ibcmp2 nerasdm_bias
 
 * integrator under test
 XDUT vdd 0 vin z vcm y y ib rdy nerasdm_integrator
@@ -33,7 +33,7 @@ save v(y) v(vcms) v(refp) v(rdy) v(xdut.x) i(vdd)
 echo "transient, PD released at 0.5 us"
 tran 5n 14u
 
-* find the release by RDY
+* find the release by EN
 let half = v(vcms)[0]
 meas tran t_rdy when v(rdy)=$&half rise=1
 let t_window = t_rdy + 1u

@@ -8,11 +8,12 @@ vload vload 0 pwl(0 0 100u {vdd} 200u {vdd} 201u 0.5 221u 0.5 222u {vdd})
 vpd pd_drive 0 pwl(0 0 130u 0 130.001u {vdd} 170u {vdd} 170.001u 0)
 xpd pd_drive 0 0 vload vload pd sky130_fd_sc_hd__buf_1
 
-xbias vdd 0 pd rdy ibota ibcmp ibsp1 ibsp2 nerasdm_bias
+* both channels run, so that all four lines carry current
+xbias vdd 0 pd pd rdy rdy2 ibota ibcmp ibsp1 ibsp2 nerasdm_bias
 
 * output loads, each the bias input of the block it feeds, behind a 0 V sense source
-* The spares feed a second channel's OTA and Schmitt trigger. All loads sit on the load supply and
-* are enabled by RDY, as in the core, so that the VDD current is the bias block's own.
+* The second channel's lines feed a second OTA and Schmitt trigger. All loads sit on the load supply and
+* are enabled by their channel's EN, as in the cores, so that the VDD current is the bias block's own.
 vsense_ota ibota load_ota 0
 vsense_cmp ibcmp load_cmp 0
 vsense_sp1 ibsp1 load_sp1 0
@@ -20,12 +21,14 @@ vsense_sp2 ibsp2 load_sp2 0
 evcm vcm 0 vload 0 0.5
 xota vload 0 vcm vcm ota_out load_ota rdy nerasdm_ota
 xschmitt vload 0 vcm vcm vcm cmp_out load_cmp rdy nerasdm_schmitt
-xota_spare vload 0 vcm vcm spare_out load_sp1 rdy nerasdm_ota
-xschmitt_spare vload 0 vcm vcm vcm spare_c load_sp2 rdy nerasdm_schmitt
+xota_spare vload 0 vcm vcm spare_out load_sp1 rdy2 nerasdm_ota
+xschmitt_spare vload 0 vcm vcm vcm spare_c load_sp2 rdy2 nerasdm_schmitt
 
 * rest of the enable load of the core: integrator switches and driver
 xrdy_load rdy 0 0 vload vload rdy_load sky130_fd_sc_hd__inv_1
 Crdy rdy 0 20f
+xrdy2_load rdy2 0 0 vload vload rdy2_load sky130_fd_sc_hd__inv_1
+Crdy2 rdy2 0 20f
 
 * Gear integration, because trapezoidal ringing on the sense sources reads as a current error of several percent.
 .option method=gear

@@ -66,11 +66,46 @@ proc track {y x1 x2 {width 0.4}} {
     paint_box metal2 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
+# Drop the terminals to a track at y and run it over them and the listed columns
+proc run_track {y terminals columns {width 0.4}} {
+    set xs $columns
+    foreach terminal $terminals {
+        drop $terminal $y
+        lappend xs [centre_x $terminal]
+    }
+    track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $width
+}
+
 # Run a metal3 riser at x through the listed tracks, with a via2 on each
 proc riser {x args} {
     set ys [lsort -real $args]
     paint_box metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     foreach y $ys { via_at via2 $x $y 0.4 }
+}
+
+# Run a metal1 jumper at x through the listed tracks, with a via1 on each
+# A jumper passes between two devices of a row, so it is kept to the minimum width.
+proc jumper {x args} {
+    set ys [lsort -real $args]
+    paint_box metal1 [expr {$x - 0.115}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.115}] [expr {[lindex $ys end] + 0.16}]
+    foreach y $ys { via_at via1 $x $y 0.26 0.32 }
+}
+
+# Join a P gate to the N gate above it
+proc join_gates {lower upper} {
+    global term
+    set x [centre_x $lower.g]
+    lassign $term($lower.g) - b
+    lassign $term($upper.g) - - - e
+    paint_box metal1 [expr {$x - 0.13}] $b [expr {$x + 0.13}] $e
+}
+
+# Join two neighbouring diffusion contacts on metal1
+proc link {left right} {
+    global term
+    lassign $term($left) a b - e
+    lassign $term($right) - b2 c e2
+    paint_box metal1 $a [expr {max($b, $b2)}] $c [expr {min($e, $e2)}]
 }
 
 # Join a tap stripe to a metal1 wire that crosses it
@@ -79,125 +114,196 @@ proc tap_contact {x y} { via_at viali $x $y 0.17 0.17 }
 proc draw {} {
     global nfet pfet term
 
-    # Set the right edge, in um
+    # Set the outline, in um
     set width 44.4
+    set height 77.8
 
-    # Set the columns of the left rails (VSS, VDD) and spines (gate_n, gate_p)
-    set x_vss 0.7
-    set x_vdd 1.9
-    set x_gate_n 2.9
-    set x_gate_p 3.7
+    # Set the columns of the supply rails under the stripes and of the spines beside them
+    set x_vss 1.0
+    set x_vdd 3.2
+    set x_gate_n 4.35
+    set x_gate_p 5.15
 
-    # Stack the logic band: P row drains at the bottom, gates in the middle, N row drains at the top
-    set y_vdd 0.5
-    set p_tracks {en 1.3 kick 2.0 nor_mid 2.7 gate_p 3.4 sense 4.1 delay 4.8 delay_n 5.5 RDY 6.2}
+    # Set the columns of the long risers: the PD pins up to the line switches, the IBCMP lines down to their ports
+    set x_pd2 8.44
+    set x_ibcmp2 10.455
+    set x_pd1 14.0
+    set x_ibcmp1 26.0
+
+    # Stack the logic band: P drains at the bottom, gates in the middle, N drains at the top
+    set y_vdd 1.9
+    set y_pd_via 2.05
+    set y_p_track 3.5
     set y_ntap 6.7
     set y_p 7.29
-    set g_tracks {gate_p 10.6 en 11.3 delay 12.0 delay_n 12.7 sense 13.4 PD 14.1 kick 14.8 gate_n 15.5}
     set y_n 16.0
     set y_ptap 17.8
-    set n_tracks {en 18.8 kick 19.5 sense 20.2 gate_n 20.9 delay 21.6 delay_n 22.3 RDY 23.0}
+    set y_n_track 21.0
+    set y_en 23.0
     set y_vss 23.8
 
-    # Place the logic's N row, gates facing the middle channel
-    foreach {name x w l} {
-        Menn 5.0 0.42 1  Mnor_pd_n 7.4 0.42 1  Mnor_det_n 9.8 0.42 1  Msense_reset 12.2 0.42 1
-        Msense_n 14.6 1 2  Mclamp_n 18.0 0.42 1  Mdelay_hold 20.4 0.42 1  Mdelay_reset 22.8 0.42 1
-        Mrdy1_n 25.2 0.42 1  Mrdy2_n 27.6 0.84 1
-    } {
+    # Place the logic in columns, each a P device under an N device, x at the diffusion's left edge
+    # Channel 2's ready delay is on the left, the shared logic in the middle and channel 1's ready delay on the right.
+    set columns {
+        5.8  {Men2b_p 1.68 1}       {Men2b_n 0.84 1}        1
+        7.8  {Men2a_p 0.42 1}       {Men2a_n 0.42 1}        1
+        9.8  {Mdelay2_sw 0.84 1}    {Mdelay2_reset 0.42 1}  1
+        11.8 {Mdelay2_p 2 2}        {Mdelay2_hold 0.42 1}   0
+        14.8 {Mpd_nand_p2 0.84 1}   {Mpd_nand_n2 0.84 1}    1
+        16.8 {Mpd_nand_p1 0.84 1}   {Mpd_nand_n1 0.84 1}    1
+        18.8 {Mpd_p 0.84 1}         {Mpd_n 0.42 1}          1
+        20.8 {Menp 0.84 1}          {Menn 0.42 1}           1
+        22.8 {Mnor_pd 0.84 1}       {Mnor_pd_n 0.42 1}      1
+        24.8 {Mnor_det 0.84 1}      {Mnor_det_n 0.42 1}     1
+        26.8 {Mclamp_p 0.42 1}      {Mclamp_n 0.42 1}       0
+        29.0 {Msense_p 2 2}         {Msense_n 1 2}          0
+        32.2 {}                     {Msense_reset 0.42 1}   0
+        34.2 {Mdelay1_p 2 2}        {Mdelay1_hold 0.42 1}   0
+        37.2 {Mdelay1_sw 0.84 1}    {Mdelay1_reset 0.42 1}  1
+        39.5 {Men1a_p 0.42 1}       {Men1a_n 0.42 1}        1
+        41.8 {Men1b_p 1.68 1}       {Men1b_n 0.84 1}        1
+    }
+    foreach {x p n joined} $columns {
+        if {$p ne ""} {
+            lassign $p name w l
+            mos $name $pfet [expr {$x - 0.18}] $y_p $w $l top
+        }
+        lassign $n name w l
         mos $name $nfet $x $y_n $w $l bottom
+        if {$joined} { join_gates [lindex $p 0] $name }
     }
-    stripe psubdiff 4.6 29.6 $y_ptap
+    stripe nsubdiff 5.6 43.6 $y_ntap
+    paint_box nwell 5.3 [expr {$y_ntap - 0.3}] 43.9 10.1
+    stripe psubdiff 5.6 43.6 $y_ptap
 
-    # Place the logic's P row, gates facing the middle channel, x at the diffusion's left edge
-    foreach {name x w l} {
-        Menp 5.0 0.84 1  Mnor_pd 7.4 0.84 1  Mnor_det 9.8 0.84 1  Mclamp_p 12.2 0.42 1
-        Msense_p 14.6 2 2  Mdelay_p 18.0 2 2  Mrdy1_p 21.4 0.42 1  Mrdy2_p 23.8 1.68 1
-    } {
-        mos $name $pfet [expr {$x - 0.18}] $y_p $w $l top
-    }
-    stripe nsubdiff 4.6 25.8 $y_ntap
-    paint_box nwell 4.3 [expr {$y_ntap - 0.3}] 26.1 10.1
-
-    # Lay the logic's supply rails and tie them to the left rails
-    paint_box metal1 1.5 [expr {$y_vdd - 0.3}] 30.0 [expr {$y_vdd + 0.3}]
+    # Lay the logic's supply rails and tie them to the rails under the stripes
+    paint_box metal1 2.9 [expr {$y_vdd - 0.3}] 43.7 [expr {$y_vdd + 0.3}]
     stack $x_vdd $y_vdd metal3
-    paint_box metal1 0.4 [expr {$y_vss - 0.3}] 40.0 [expr {$y_vss + 0.3}]
+    paint_box metal1 0.4 [expr {$y_vss - 0.3}] 43.7 [expr {$y_vss + 0.3}]
     stack $x_vss $y_vss metal3
 
     # Bring the sources to the rails, tying each tap where a source wire crosses it
-    foreach name {Menn Mnor_pd_n Mnor_det_n Msense_reset Msense_n Mclamp_n Mdelay_hold Mdelay_reset Mrdy1_n Mrdy2_n} {
-        reach $name.s $y_vss
-        tap_contact [centre_x $name.s] [expr {$y_ptap + 0.25}]
+    foreach terminal {
+        Men2b_p.d Men2a_p.d Mdelay2_p.d Mpd_nand_p2.s Mpd_nand_p1.d Mpd_p.s Menp.s Mnor_pd.s Mclamp_p.s
+        Msense_p.s Mdelay1_p.s Men1a_p.s Men1b_p.s
+    } {
+        reach $terminal $y_vdd
+        tap_contact [centre_x $terminal] [expr {$y_ntap + 0.25}]
     }
-    foreach name {Menp Mnor_pd Mclamp_p Msense_p Mdelay_p Mrdy1_p Mrdy2_p} {
-        reach $name.s $y_vdd
-        tap_contact [centre_x $name.s] [expr {$y_ntap + 0.25}]
-    }
-
-    # List the drains below the P row
-    set p_wires {
-        en {Menp.d} kick {Mnor_det.d} nor_mid {Mnor_pd.d Mnor_det.s} gate_p {Mclamp_p.d}
-        sense {Msense_p.d} delay {Mdelay_p.d} delay_n {Mrdy1_p.d} RDY {Mrdy2_p.d}
-    }
-
-    # List the drains above the N row
-    set n_wires {
-        en {Menn.d} kick {Mnor_pd_n.d Mnor_det_n.d} sense {Msense_reset.d Msense_n.d} gate_n {Mclamp_n.d}
-        delay {Mdelay_hold.d Mdelay_reset.d} delay_n {Mrdy1_n.d} RDY {Mrdy2_n.d}
+    foreach terminal {
+        Men2b_n.d Men2a_n.d Mdelay2_reset.d Mdelay2_hold.d Mpd_nand_n2.s Mpd_n.s Menn.s Mnor_pd_n.s
+        Mnor_det_n.s Mclamp_n.s Msense_n.s Msense_reset.d Mdelay1_hold.s Mdelay1_reset.d Men1a_n.s Men1b_n.s
+    } {
+        reach $terminal $y_vss
+        tap_contact [centre_x $terminal] [expr {$y_ptap + 0.25}]
     }
 
-    # List the gates in the middle channel
-    set g_wires {
-        gate_p {Msense_p.g Mdelay_p.g} en {Mclamp_p.g} delay {Mrdy1_p.g Mrdy1_n.g}
-        delay_n {Mrdy2_p.g Mrdy2_n.g} sense {Mnor_det.g Mnor_det_n.g}
-        PD {Menp.g Menn.g Mnor_pd.g Mnor_pd_n.g Msense_reset.g Mclamp_n.g Mdelay_reset.g}
-        kick {Mdelay_hold.g} gate_n {Msense_n.g}
+    # Join the neighbours that share a node: delay2_src, nor_mid, delay1_src and the NAND's stack
+    link Mdelay2_sw.d Mdelay2_p.s
+    link Mnor_pd.d Mnor_det.s
+    link Mdelay1_p.d Mdelay1_sw.s
+    link Mpd_nand_n2.d Mpd_nand_n1.s
+
+    # Set the riser columns of the nets that cross the band
+    set risers {EN2 5.945 delay2_n 7.25 delay2 9.4 pd_b 17.6 PD 20.9 en 22.85 kick 23.6}
+
+    # Set the jumper columns, in gaps between columns, for the nets whose drains sit under channel 1's capacitor
+    set jumpers {gate_p 28.69 gate_n 28.69 sense 31.89 delay1 39.14 delay1_n 41.44 EN1 43.9}
+
+    # Wire the P drains on the one track below the row
+    foreach {net terminals} {
+        EN2 {Men2b_p.s} delay2_n {Men2a_p.s} delay2 {Mdelay2_sw.s} pd_b {Mpd_nand_p2.d Mpd_nand_p1.s}
+        PD {Mpd_p.d} en {Menp.d} kick {Mnor_det.d} gate_p {Mclamp_p.d} sense {Msense_p.d}
+        delay1 {Mdelay1_sw.d} delay1_n {Men1a_p.d} EN1 {Men1b_p.d}
+    } {
+        set columns {}
+        if {[dict exists $risers $net]} { lappend columns [dict get $risers $net] }
+        if {[dict exists $jumpers $net]} { lappend columns [dict get $jumpers $net] }
+        run_track $y_p_track $terminals $columns
     }
 
-    # Set the riser columns of the nets that reach more than one channel
-    set risers {en 6.5 kick 11.3 sense 14.0 delay_n 25.5 delay 26.6 RDY 29.2 gate_n 2.9 gate_p 3.7}
+    # Wire the N drains on the track above the row
+    foreach {net terminals} {
+        delay2_n {Men2a_n.s} delay2 {Mdelay2_reset.s Mdelay2_hold.s} pd_b {Mpd_nand_n1.d} PD {Mpd_n.d}
+        en {Menn.d} kick {Mnor_pd_n.d Mnor_det_n.d} gate_n {Mclamp_n.d} sense {Msense_n.d Msense_reset.s}
+        delay1 {Mdelay1_hold.d Mdelay1_reset.s} delay1_n {Men1a_n.d}
+    } {
+        set columns {}
+        if {[dict exists $risers $net]} { lappend columns [dict get $risers $net] }
+        if {[dict exists $jumpers $net]} { lappend columns [dict get $jumpers $net] }
+        run_track $y_n_track $terminals $columns
+    }
 
-    # Wire each channel: stubs to the track, the track out to its riser
-    foreach {wires tracks} [list $p_wires $p_tracks $n_wires $n_tracks $g_wires $g_tracks] {
+    # Run the outputs out to the edges, EN2 to the left and EN1 to the right
+    run_track $y_en {Men2b_n.s} {0.15 5.945} 0.5
+    run_track $y_en {Men1b_n.d} [list 43.9 [expr {$width - 0.15}]] 0.5
+    pin EN2 metal2 0 [expr {$y_en - 0.25}] 1.2 [expr {$y_en + 0.25}]
+    pin EN1 metal2 [expr {$width - 1.2}] [expr {$y_en - 0.25}] $width [expr {$y_en + 0.25}]
+
+    # Wire the gates by row, the P gate of a joined pair standing for both
+    # A P gate is always on a lower row than the N gate above it, so that their drops never meet.
+    set gate_columns [dict merge $risers [list gate_p [list $x_gate_p 28.69] gate_n [list $x_gate_n 28.69] \
+        PD2 $x_pd2 PD1 $x_pd1 sense 31.89]]
+    foreach {y wires} {
+        10.6 {gate_p {Mdelay2_p.g Msense_p.g Mdelay1_p.g}}
+        11.3 {delay2_n {Men2b_p.g} delay2 {Men2a_p.g} pd_b {Mpd_p.g} en {Mclamp_p.g}}
+        12.0 {PD2 {Mdelay2_sw.g Mpd_nand_p2.g} sense {Mnor_det.g}}
+        12.7 {PD {Menp.g Mnor_pd.g Mclamp_n.g Msense_reset.g}}
+        13.4 {PD1 {Mpd_nand_p1.g Mdelay1_sw.g}}
+        14.1 {kick {Mdelay2_hold.g Mdelay1_hold.g}}
+        14.8 {gate_n {Msense_n.g}}
+    } {
         foreach {net terminals} $wires {
-            set y [dict get $tracks $net]
-            set xs {}
-            foreach terminal $terminals {
-                drop $terminal $y
-                lappend xs [centre_x $terminal]
-            }
-            if {[dict exists $risers $net]} { lappend xs [dict get $risers $net] }
-            track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            run_track $y $terminals [dict get $gate_columns $net]
+            dict set gate_rows $net $y
         }
     }
 
-    # Join each net's tracks on its riser
-    foreach net {en kick sense delay_n delay RDY} {
-        set ys {}
-        foreach tracks [list $p_tracks $g_tracks $n_tracks] {
-            if {[dict exists $tracks $net]} { lappend ys [dict get $tracks $net] }
-        }
-        riser [dict get $risers $net] {*}$ys
+    # Draw the band's risers
+    riser 5.945 $y_p_track $y_en
+    riser 7.25 $y_p_track [dict get $gate_rows delay2_n] $y_n_track
+    riser 17.6 $y_p_track [dict get $gate_rows pd_b] $y_n_track
+    riser 20.9 $y_p_track [dict get $gate_rows PD] $y_n_track
+    riser 22.85 $y_p_track [dict get $gate_rows en] $y_n_track
+
+    # Draw the jumpers, gate_p below the gate rows and gate_n above them in one column
+    jumper 28.69 $y_p_track [dict get $gate_rows gate_p]
+    jumper 28.69 [dict get $gate_rows gate_n] $y_n_track
+    jumper 31.89 $y_p_track [dict get $gate_rows sense] $y_n_track
+    jumper 39.14 $y_p_track $y_n_track
+    jumper 41.44 $y_p_track $y_n_track
+    jumper 43.9 $y_p_track $y_en
+
+    # Join the delay1 and delay1_n jumpers to the gates of the next inverter across the gate rows
+    set y_across [dict get $gate_rows sense]
+    foreach {x gate} {39.14 Men1a_p.g 41.44 Men1b_p.g} {
+        paint_box metal1 [expr {$x - 0.115}] [expr {$y_across - 0.13}] [expr {[centre_x $gate] + 0.13}] [expr {$y_across + 0.13}]
     }
 
-    # Run PD from its pin to the middle channel
-    set y_pd [dict get $g_tracks PD]
-    track $y_pd 0 6.0
-    pin PD metal2 0 [expr {$y_pd - 0.25}] 1.2 [expr {$y_pd + 0.25}]
+    # Place channel 1's delay capacitor over channel 1's logic, plate down from its N track
+    set x_cap 28.2
+    set y_delay1 2.5
+    set delay_length 16
+    generate Cdelay1 sky130_fd_pr__cap_mim_m3_1 $x_cap $y_delay1 [list w 14 l $delay_length]
+    via_at via2 38.8 $y_n_track 0.4
+    via_at via3 38.8 $y_n_track 0.5
+    paint_box metal4 38.5 [expr {$y_delay1 + 14.0}] 39.1 [expr {$y_n_track + 0.3}]
 
-    # Run RDY out to the right edge
-    set y_rdy [dict get $n_tracks RDY]
-    track $y_rdy 29.0 $width
-    pin RDY metal2 [expr {$width - 1.2}] [expr {$y_rdy - 0.25}] $width [expr {$y_rdy + 0.25}]
+    # Place the detector's hold capacitor between the delay capacitors, top plate on the sense track
+    set x_hold 33.0
+    set y_hold 20.3
+    generate Csense sky130_fd_pr__cap_mim_m3_1 $x_hold $y_hold {w 2 l 2}
+    via_at via2 31.435 $y_n_track 0.4
+    via_at via3 31.435 $y_n_track 0.5
+    paint_box metal4 31.135 [expr {$y_n_track - 0.3}] [expr {$x_hold + 1.2}] [expr {$y_n_track + 0.3}]
 
-    # Place the start-up injector under the ratio array, gate down to the kick riser
+    # Place the start-up injector under the ratio array, gate on a jog from the kick riser
     set y_kick 24.6
     mos Mkick $nfet 4.4 $y_kick 0.42 12 bottom
-    set x_kick [dict get $risers kick]
     set y_gate [centre_y Mkick.g]
-    via_at via1 $x_kick $y_gate 0.26 0.32
-    riser $x_kick [dict get $p_tracks kick] $y_gate
+    via_at via1 16.3 $y_gate 0.26 0.32
+    track $y_gate 16.15 23.75
+    riser 23.6 $y_p_track [dict get $gate_rows kick] $y_n_track $y_gate
     set y_source [centre_y Mkick.s]
     via_at via1 [centre_x Mkick.s] $y_source 0.26 0.32
     track $y_source [expr {$x_gate_n - 0.2}] [expr {[centre_x Mkick.s] + 0.15}]
@@ -282,45 +388,41 @@ proc draw {} {
         reach $dummy.bottom $y_vss
     }
 
-    # Place the delay capacitor, top plate on the delay riser, bottom plate down to VSS
-    set x_cap 28.2
-    set y_cap 26.8
-    set delay_length 16
-    generate Cdelay sky130_fd_pr__cap_mim_m3_1 $x_cap $y_cap [list w 14 l $delay_length]
-    set x_delay [dict get $risers delay]
-    set y_plate [expr {$y_cap + 7.2}]
-    riser $x_delay [dict get $p_tracks delay] [dict get $n_tracks delay]
-    paint_box metal3 [expr {$x_delay - 0.2}] [dict get $n_tracks delay] [expr {$x_delay + 0.2}] $y_plate
-    via_at via3 $x_delay $y_plate 0.5
-    paint_box metal4 [expr {$x_delay - 0.3}] [expr {$y_plate - 0.4}] [expr {$x_cap + 3.0}] [expr {$y_plate + 0.4}]
-    paint_box metal3 35.8 $y_vss 36.6 [expr {$y_cap + 0.5}]
-    stack 36.2 $y_vss metal3
+    # Place channel 2's delay capacitor above channel 1's, its plate on a jog from the delay2 riser
+    set y_delay2 26.8
+    set y_jog 25.4
+    generate Cdelay2 sky130_fd_pr__cap_mim_m3_1 $x_cap $y_delay2 [list w 14 l $delay_length]
+    riser 9.4 $y_p_track [dict get $gate_rows delay2] $y_n_track $y_jog
+    track $y_jog 9.2 26.95
+    set x_plate2 26.75
+    set y_plate2 [expr {$y_delay2 + 7.2}]
+    riser $x_plate2 $y_jog
+    paint_box metal3 [expr {$x_plate2 - 0.2}] $y_jog [expr {$x_plate2 + 0.2}] $y_plate2
+    via_at via3 $x_plate2 $y_plate2 0.5
+    paint_box metal4 [expr {$x_plate2 - 0.3}] [expr {$y_plate2 - 0.4}] [expr {$x_cap + 3.0}] [expr {$y_plate2 + 0.4}]
 
-    # Place the detector's hold capacitor right of the logic, top plate on the sense track, bottom plate on VSS
-    set x_hold 33.0
-    set y_hold 3.0
-    generate Csense sky130_fd_pr__cap_mim_m3_1 $x_hold $y_hold {w 2 l 2}
-    set y_sense [dict get $p_tracks sense]
-    track $y_sense 14.0 31.7
-    via_at via2 31.5 $y_sense 0.4
-    via_at via3 31.5 $y_sense 0.5
-    paint_box metal4 31.2 [expr {$y_sense - 0.3}] [expr {$x_hold + 1.2}] [expr {$y_sense + 0.3}]
-    paint_box metal3 35.8 [expr {$y_hold + 1.0}] 36.6 $y_vss
+    # Tie the bottom plates of the capacitors to the VSS rail on one strap
+    paint_box metal3 35.8 [expr {$y_delay1 + $delay_length}] 36.6 [expr {$y_delay2 + 0.5}]
+    stack 36.2 $y_vss metal3
 
     # Place the PMOS row, outputs mirrored about the mirror and diode units, a dummy at each end
     set y_row 63.8
-    set order {Mdummy_l Mout_ota_a Mout_cmp_a Mout_spare1_a Mout_spare2_a Mmirror_p Mdiode_p
-        Mout_spare2_b Mout_spare1_b Mout_cmp_b Mout_ota_b Mdummy_r}
+    set order {Mdummy_l Mout_ota_a Mout_cmp_a Mout_ota2_a Mout_cmp2_a Mmirror_p Mdiode_p
+        Mout_cmp2_b Mout_ota2_b Mout_cmp_b Mout_ota_b Mdummy_r}
     foreach name $order index {0 1 2 3 4 5 6 7 8 9 10 11} {
         mos $name $pfet [expr {4.6 + 3.0 * $index}] $y_row 8 2 top
     }
+
+    # Stack the output tracks, channel 1's above the IBOTA ports' height
+    # Metal3 must keep 1.2 um from a MIM bottom plate, so channel 1's risers start no lower than 66 um over the
+    # decoupling capacitor, and no track that reaches past a line switch lies at the ports' height.
     set out_tracks {}
-    foreach net {IBOTA VDD IBCMP gate_n IBSP1 IBSP2} offset {1.0 2.0 3.0 4.0 5.0 7.0} {
+    foreach net {VDD ota2 ota1 cmp1 gate_n cmp2} offset {1.0 2.0 3.0 4.0 5.0 7.0} {
         dict set out_tracks $net [expr {$y_row + $offset}]
     }
     set drains {
-        IBOTA {Mout_ota_a Mout_ota_b} IBCMP {Mout_cmp_a Mout_cmp_b} IBSP1 {Mout_spare1_a Mout_spare1_b}
-        IBSP2 {Mout_spare2_a Mout_spare2_b} gate_n {Mmirror_p}
+        ota1 {Mout_ota_a Mout_ota_b} cmp1 {Mout_cmp_a Mout_cmp_b} ota2 {Mout_ota2_a Mout_ota2_b}
+        cmp2 {Mout_cmp2_a Mout_cmp2_b} gate_n {Mmirror_p}
     }
     dict for {net names} $drains {
         set y [dict get $out_tracks $net]
@@ -333,16 +435,105 @@ proc draw {} {
         via_at via1 [centre_x $name.d] [dict get $out_tracks VDD] 0.26 0.32
     }
 
-    # Run the outputs to the right edge, the mirror to its spine and VDD to its rail
-    set x_first [expr {[centre_x Mout_ota_a.d] - 0.25}]
-    foreach net {IBOTA IBCMP IBSP1 IBSP2} {
-        set y [dict get $out_tracks $net]
-        track $y $x_first $width 0.5
-        pin $net metal2 [expr {$width - 1.2}] [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+    # Place the line switches over the row's tap, channel 2 on the left and channel 1 on the right
+    # Each IBOTA line has its clamp right above its switch, the two gates joined on metal1.
+    set y_switch 73.7
+    set y_clamp 75.6
+    foreach {name x} {Mline_ota2 6.1 Mline_cmp2 8.84 Mline_cmp1 38.26 Mline_ota1 41.0} {
+        mos $name $pfet $x $y_switch 0.84 1 top
     }
-    track [dict get $out_tracks gate_n] [expr {$x_gate_n - 0.2}] [expr {[centre_x Mmirror_p.d] + 0.15}]
-    track [dict get $out_tracks VDD] [expr {$x_vdd - 0.2}] [expr {[centre_x Mdummy_r.d] + 0.15}]
-    via_at via2 $x_vdd [dict get $out_tracks VDD] 0.4
+    foreach {name x} {Mclamp_ota2 6.28 Mclamp_ota1 41.18} {
+        mos $name $nfet $x $y_clamp 0.42 1 bottom
+    }
+    foreach {switch clamp} {Mline_ota2 Mclamp_ota2 Mline_ota1 Mclamp_ota1} {
+        lassign $term($switch.g) a b c
+        lassign $term($clamp.g) - - - e
+        paint_box metal1 $a $b $c $e
+    }
+    foreach {left right} {Mline_ota2 Mline_cmp2 Mline_cmp1 Mline_ota1} {
+        lassign $term($left.g) a b
+        lassign $term($right.g) - - c e
+        paint_box metal1 $a $b $c $e
+    }
+    paint_box nwell 4.3 $y_row 43.2 [expr {$y_switch + 1.65}]
+
+    # Take each switch's ends and each clamp's line end up to metal3
+    set y_contact [centre_y Mline_ota1.s]
+    foreach terminal {Mline_ota2.s Mline_ota2.d Mline_cmp2.s Mline_cmp2.d
+        Mline_cmp1.s Mline_cmp1.d Mline_ota1.s Mline_ota1.d} {
+        stack [centre_x $terminal] $y_contact metal3
+    }
+    set y_clamp_contact [centre_y Mclamp_ota1.s]
+    foreach terminal {Mclamp_ota2.s Mclamp_ota1.d} {
+        stack [centre_x $terminal] $y_clamp_contact metal3
+    }
+
+    # Run the mirror outputs along the row and up to their switches
+    foreach {net terminal} {ota1 Mline_ota1.s cmp1 Mline_cmp1.s ota2 Mline_ota2.d cmp2 Mline_cmp2.s} {
+        set y [dict get $out_tracks $net]
+        set x [centre_x $terminal]
+        set xs [list $x]
+        foreach name [dict get $drains $net] { lappend xs [centre_x $name.d] }
+        track $y [expr {[tcl::mathfunc::min {*}$xs] - 0.25}] [expr {[tcl::mathfunc::max {*}$xs] + 0.25}] 0.5
+        riser $x $y $y_contact
+    }
+
+    # Run IBOTA down from each switch and clamp to its port on the edge
+    set y_ibota 66.0
+    set x_ibota2 [centre_x Mline_ota2.s]
+    riser $x_ibota2 $y_ibota $y_contact $y_clamp_contact
+    track $y_ibota 0 [expr {$x_ibota2 + 0.2}] 0.5
+    pin IBOTA2 metal2 0 [expr {$y_ibota - 0.25}] 1.2 [expr {$y_ibota + 0.25}]
+    # The via sits 0.25 um above the port's centre to keep its metal3 1.2 um from the decoupling capacitor.
+    set x_ibota1 [centre_x Mline_ota1.d]
+    riser $x_ibota1 [expr {$y_ibota + 0.25}] $y_contact $y_clamp_contact
+    track $y_ibota [expr {$x_ibota1 - 0.2}] $width 0.5
+    pin IBOTA1 metal2 [expr {$width - 1.2}] [expr {$y_ibota - 0.25}] $width [expr {$y_ibota + 0.25}]
+
+    # Run IBCMP down to its port at the bottom, channel 1's first left past the capacitors on metal2
+    set y_ibcmp 0.9
+    set y_ibcmp1_jog 73.0
+    riser [centre_x Mline_cmp1.d] $y_ibcmp1_jog $y_contact
+    track $y_ibcmp1_jog [expr {$x_ibcmp1 - 0.2}] [expr {[centre_x Mline_cmp1.d] + 0.2}]
+    riser $x_ibcmp1 $y_ibcmp1_jog
+    paint_box metal3 [expr {$x_ibcmp1 - 0.2}] [expr {$y_ibcmp - 0.3}] [expr {$x_ibcmp1 + 0.2}] $y_ibcmp1_jog
+    paint_box metal3 [expr {$x_ibcmp1 - 0.2}] [expr {$y_ibcmp - 0.3}] $width [expr {$y_ibcmp + 0.3}]
+    pin IBCMP1 metal3 [expr {$width - 1.2}] [expr {$y_ibcmp - 0.3}] $width [expr {$y_ibcmp + 0.3}]
+    paint_box metal3 [expr {$x_ibcmp2 - 0.2}] [expr {$y_ibcmp - 0.3}] [expr {$x_ibcmp2 + 0.2}] [expr {$y_contact + 0.2}]
+    paint_box metal3 0 [expr {$y_ibcmp - 0.3}] [expr {$x_ibcmp2 + 0.2}] [expr {$y_ibcmp + 0.3}]
+    pin IBCMP2 metal3 0 [expr {$y_ibcmp - 0.3}] 1.2 [expr {$y_ibcmp + 0.3}]
+
+    # Run PD1 and PD2 from their pins up through the band to the switch gates
+    set y_gate_bar [centre_y Mline_ota1.g]
+    set y_pd1_jog 73.6
+    foreach {net x} [list PD2 $x_pd2 PD1 $x_pd1] {
+        paint_box metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$y_pd_via + 0.2}]
+        pin $net metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+    }
+    riser $x_pd2 $y_pd_via [dict get $gate_rows PD2] $y_gate_bar
+    via_at via1 $x_pd2 $y_gate_bar 0.26 0.32
+    riser $x_pd1 $y_pd_via [dict get $gate_rows PD1] $y_pd1_jog
+    set x_pd1_top 40.6
+    track $y_pd1_jog [expr {$x_pd1 - 0.2}] [expr {$x_pd1_top + 0.2}]
+    riser $x_pd1_top $y_pd1_jog $y_gate_bar
+    via_at via1 $x_pd1_top $y_gate_bar 0.26 0.32
+
+    # Tie the clamps' sources to a VSS rail along the top, over its own tap
+    set y_vss_top 77.05
+    stripe psubdiff 5.5 43.2 [expr {$y_vss_top - 0.25}]
+    paint_box metal1 0.4 [expr {$y_vss_top - 0.3}] 43.3 [expr {$y_vss_top + 0.3}]
+    stack $x_vss $y_vss_top metal3
+    foreach terminal {Mclamp_ota2.d Mclamp_ota1.s} {
+        reach $terminal $y_vss_top
+        tap_contact [centre_x $terminal] $y_vss_top
+    }
+    foreach x {12.0 20.0 28.0 36.0} { tap_contact $x $y_vss_top }
+
+    # Run VDD and gate_n out to their columns on the left
+    set y_vdd_row [dict get $out_tracks VDD]
+    track $y_vdd_row [expr {$x_vdd - 0.2}] [expr {[centre_x Mdummy_r.d] + 0.15}] 0.5
+    via_at via2 $x_vdd $y_vdd_row 0.4
+    track [dict get $out_tracks gate_n] [expr {$x_gate_n - 0.2}] [expr {[centre_x Mmirror_p.d] + 0.15}] 0.5
     lappend gate_n_ys [dict get $out_tracks gate_n]
 
     # Join the active units' gates and tie the diode's drain to them
@@ -353,16 +544,16 @@ proc draw {} {
     paint_box metal1 $a $e2 $c $b
 
     # Take the gate bar to the gate_p spine above the output tracks
-    # A gate_p track among the output tracks couples RDY's step on the Schmitt triggers' bias inputs into the mirror.
+    # A gate_p track among the output tracks couples EN's step on the Schmitt triggers' bias inputs into the mirror.
     set x_bar [centre_x Mout_ota_a.g]
     set y_bar [centre_y Mout_ota_a.g]
     via_at via1 $x_bar $y_bar 0.26 0.32
     track $y_bar [expr {$x_gate_p - 0.2}] [expr {$x_bar + 0.15}]
     lappend gate_p_ys $y_bar
 
-    # Place the gate_p decoupling capacitor above the delay capacitor, bottom plates joined on VSS
+    # Place the gate_p decoupling capacitor above channel 2's, bottom plates joined on VSS
     # The bottom plate is on VSS, because on VDD it holds the mirror off when the supply returns from a dip.
-    set y_decouple [expr {$y_cap + $delay_length + 1.6}]
+    set y_decouple [expr {$y_delay2 + $delay_length + 1.6}]
     generate Cmirror sky130_fd_pr__cap_mim_m3_1 $x_cap $y_decouple {w 14 l 20}
     paint_box metal3 35.8 [expr {$y_decouple - 1.6}] 36.6 [expr {$y_decouple + 0.5}]
     set x_plate [centre_x Mout_cmp_b.g]
@@ -380,18 +571,25 @@ proc draw {} {
         paint_box metal1 $a $b [expr {$a + 0.6}] $e
         tap_contact [centre_x $name.s] [expr {$y_ntop + 0.25}]
     }
-    paint_box nwell 4.3 $y_row 40.8 [expr {$y_ntop + 0.7}]
 
-    # Draw the spines and rails
-    riser $x_gate_n [dict get $g_tracks gate_n] [dict get $n_tracks gate_n] $y_source {*}$gate_n_ys
-    riser $x_gate_p [dict get $p_tracks gate_p] [dict get $g_tracks gate_p] $y_kick_drain {*}$gate_p_ys
-    paint_box metal3 [expr {$x_vdd - 0.4}] 0.0 [expr {$x_vdd + 0.4}] [expr {[dict get $out_tracks VDD] + 0.3}]
-    paint_box metal3 [expr {$x_vss - 0.4}] [expr {$y_vss - 0.4}] [expr {$x_vss + 0.4}] [expr {$y_diode_vss + 0.4}]
+    # Draw the spines and the rails under the stripes
+    riser $x_gate_n [dict get $gate_rows gate_n] $y_source {*}$gate_n_ys
+    riser $x_gate_p [dict get $gate_rows gate_p] $y_kick_drain {*}$gate_p_ys
+    paint_box metal3 [expr {$x_vss - 0.6}] 1.55 [expr {$x_vss + 0.6}] [expr {$height - 0.2}]
+    paint_box metal3 [expr {$x_vdd - 0.6}] 1.55 [expr {$x_vdd + 0.6}] [expr {$height - 0.2}]
 
-    # Label the supply pins on the left edge
-    pin VDD metal2 0 [expr {$y_vdd - 0.3}] [expr {$x_vdd + 0.3}] [expr {$y_vdd + 0.3}]
-    pin VSS metal3 0 30.0 [expr {$x_vss + 0.4}] 31.0
+    # Lay the supply stripes over the whole height and join them to the rails at intervals
+    pin VSS metal4 0.2 0 1.8 $height
+    pin VDD metal4 2.4 0 4.0 $height
+    port VDD use power
+    port VSS use ground
+    foreach y {2.5 10.0 20.0 30.0 40.0 50.0 60.0 70.0 77.0} {
+        via_at via3 $x_vss $y 0.5
+        via_at via3 $x_vdd $y 0.5
+    }
 
+    # Fix the outline for the parents, which abut other blocks on both sides
+    property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 }
 
 if {[catch {
