@@ -11,7 +11,10 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
+NERASDM2_BENCHES := nerasdm2_convert nerasdm2_wake nerasdm2_handover nerasdm2_linearity nerasdm2_active nerasdm2_powerdown nerasdm2_offset nerasdm2_modes nerasdm2_pulling
+
 .PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings schematic currents model-figures plots $(BENCHES)
+.PHONY: nerasdm2 $(NERASDM2_BENCHES)
 
 all: run
 
@@ -29,7 +32,7 @@ run: setup layout osdi cosim
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := nerasdm_integrator nerasdm_schmitt nerasdm_driver
 LEAVES := $(BLOCKS) nerasdm_bias
-LAYOUT := $(LEAVES:%=build/layout/%.gds) build/layout/nerasdm_core.gds build/layout/nerasdm.gds
+LAYOUT := $(LEAVES:%=build/layout/%.gds) build/layout/nerasdm_core.gds build/layout/nerasdm.gds build/layout/nerasdm2.gds
 
 layout: $(LAYOUT)
 
@@ -46,6 +49,7 @@ build/layout/nerasdm_driver.gds: cells/nerasdm_driver.sp layout/devices.tcl
 build/layout/nerasdm_bias.gds: cells/nerasdm_bias.sp
 build/layout/nerasdm_core.gds: cells/nerasdm_core.sp $(BLOCKS:%=build/layout/%.gds)
 build/layout/nerasdm.gds: cells/nerasdm.sp build/layout/nerasdm_core.gds build/layout/nerasdm_bias.gds
+build/layout/nerasdm2.gds: cells/nerasdm2.sp build/layout/nerasdm_core.gds build/layout/nerasdm_bias.gds
 
 # Verilog-A model, compiled for ngspice's OSDI
 MODEL := build/model/nerasdm.osdi
@@ -101,9 +105,18 @@ pending:
 $(BENCHES): setup layout osdi cosim
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# Every nerasdm2 bench at one corner, e.g. make nerasdm2 CORNER=fast_hot, or SIM_FLAGS=--schematic
+SIM_FLAGS ?=
+nerasdm2: setup layout
+	signoff sim $(CONFIG) $(NERASDM2_BENCHES) --corner $(CORNER) $(SIM_FLAGS) -j $(JOBS) --out build/nerasdm2
+
+# One nerasdm2 bench at one corner, e.g. make nerasdm2_modes CORNER=slow_cold
+$(NERASDM2_BENCHES): setup layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SIM_FLAGS)
+
 # Offset mismatch run at the slow and fast corners, which CI leaves out
 offset-corners: setup layout osdi cosim
-	signoff sim $(CONFIG) offset --samples 30 --corner slow_cold,fast_hot -j $(JOBS) --out build/offset-corners
+	signoff sim $(CONFIG) offset nerasdm2_offset --samples 30 --corner slow_cold,fast_hot -j $(JOBS) --out build/offset-corners
 
 # Shortest bench of each block at the crossings of supply, temperature and passives
 crossings: setup layout osdi cosim
@@ -116,7 +129,7 @@ schematic: setup layout osdi cosim
 
 # Active current at the corners where no row binds it, for the datasheet
 currents: setup layout osdi cosim
-	signoff sim $(CONFIG) active --corner slow_cold,fast_hot -j $(JOBS) --out build/currents
+	signoff sim $(CONFIG) active nerasdm2_active --corner slow_cold,fast_hot -j $(JOBS) --out build/currents
 
 # The macro's convert, wake and linearity benches on the model fitted to the extracted blocks
 model-figures: setup layout osdi cosim

@@ -6,9 +6,9 @@
 * PD reaches only gates, so the pin carries the kit's antenna diode
 XDpd VSS PD sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 
-* The spare bias outputs are left open for a second channel.
-xbias VDD VSS PD RDY IBOTA IBCMP IBSPARE1 IBSPARE2 nerasdm_bias
+* The bias's second channel is held in PD, its lines open and its EN low.
+xbias VDD VSS PD VDD EN EN2 IBOTA IBCMP IBOTA2 IBCMP2 nerasdm_bias
 
-* RDY releases the core, so the loop starts on a settled bias
-xcore VDD VSS VIN VCM VREFP VREFN RDY IBOTA IBCMP OUT nerasdm_core
+* EN releases the core one ready delay after its lines close, so the loop starts on a settled bias
+xcore VDD VSS VIN VCM VREFP VREFN EN IBOTA IBCMP OUT nerasdm_core
 .ends nerasdm

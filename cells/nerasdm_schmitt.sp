@@ -3,8 +3,8 @@
 
 * hysteresis divider from equal 250 kOhm units
 * Each unit is four 61.775 um segments. The layout draws each segment as one row across the
-* block, Rb Ra Rb from the top between shorted dummies. LVS merges each string and never
-* compares resistor bodies, so the rows drawn must match these lines by hand.
+* block, Rb Ra Rb from the top between shorted dummies. LVS merges each string and compares its
+* total length within 1%, so these lines list exactly the rows drawn.
 XRa1 Y ra1 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
 XRa2 ra1 ra2 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775
 XRa3 ra2 ra3 VSS sky130_fd_pr__res_high_po w=0.35 l=61.775

@@ -144,3 +144,31 @@ proc tie {x y} {
     via_at viali $x $y 0.17
     paint_box metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
 }
+
+# Join metal2 to metal4 at x y
+proc up_to_metal4 {x y} {
+    via_at via2 $x $y 0.4
+    via_at via3 $x $y 0.5
+}
+
+# Supply bars on metal2 across a top cell, each joined to its metal4 stripe
+proc supply_bars {vss_stripe vdd_stripe y_vss y_vdd vss_span vdd_span} {
+    paint_box metal2 [lindex $vss_span 0] [expr {$y_vss - 0.6}] [lindex $vss_span 1] [expr {$y_vss + 0.6}]
+    paint_box metal2 [lindex $vdd_span 0] [expr {$y_vdd - 0.6}] [lindex $vdd_span 1] [expr {$y_vdd + 0.6}]
+    foreach offset {0.4 1.2} {
+        up_to_metal4 [expr {[lindex $vss_stripe 0] + $offset}] $y_vss
+        up_to_metal4 [expr {[lindex $vdd_stripe 0] + $offset}] $y_vdd
+    }
+}
+
+# Supply feeds 1 um wide from the bars down a gap to a core's supply tracks at its edge
+# VSS comes from below its track and VDD from above its own, so that neither crosses the other.
+proc supply_feeds {x_vss x_vdd edge y_vss y_vdd} {
+    set side [expr {$edge > $x_vss ? 1 : -1}]
+    paint_box metal3 [expr {$x_vss - 0.5}] 51.2 [expr {$x_vss + 0.5}] [expr {$y_vss + 0.6}]
+    paint_box metal3 [expr {$x_vdd - 0.5}] 52.6 [expr {$x_vdd + 0.5}] [expr {$y_vdd + 0.6}]
+    paint_box metal2 [expr {$x_vss - 0.5 * $side}] 51.2 [expr {$edge + 0.2 * $side}] 52.2
+    paint_box metal2 [expr {$x_vdd - 0.5 * $side}] 52.6 [expr {$edge + 0.2 * $side}] 53.6
+    foreach y [list 51.7 [expr {$y_vss - 0.2}] [expr {$y_vss + 0.2}]] { via_at via2 $x_vss $y 0.4 }
+    foreach y [list 53.1 [expr {$y_vdd - 0.2}] [expr {$y_vdd + 0.2}]] { via_at via2 $x_vdd $y 0.4 }
+}

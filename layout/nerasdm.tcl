@@ -3,83 +3,92 @@
 source [file join [file dirname [info script]] draw.tcl]
 
 # Blocks, all in um of the macro
-#   bias  44.4 x 73.7    at 7 0, behind a left margin for PD, its antenna diode and the supplies
-#   core  153.0 x 153.6  at 58.4 0, its references, output and supplies on the bottom edge
+#   bias  44.4 wide       at 7 3, over a channel for PD1 and the tie of PD2, its supply stripes on its left
+#   core  153.0 x 153.6   at 58.4 0, its references and output on the bottom edge
 # Wires between the blocks run on metal2 across and metal3 along the 7 um gap between them.
 
+set width 211.44
+set height 153.56
+set x_bias 7.0
+set y_bias 3.0
+set core 58.4
 
 if {[catch {
     load nerasdm
     puts "drawing nerasdm"
-    place nerasdm_bias xbias 7 0
-    place nerasdm_core xcore 58.4 0
+    lassign [place nerasdm_bias xbias $x_bias $y_bias] - - bias_right bias_top
+    place nerasdm_core xcore $core 0
 
-    # RDY to the core's enable, straight across the gap
-    paint_box metal2 51.0 22.75 58.8 23.25
+    # EN, IBOTA and IBCMP across the gap, each down the bias's lift on a metal3 jog
+    wire metal2 0.5 [expr {$bias_right - 0.2}] 26.0 53.0 26.0
+    v2 53.0 26.0
+    wire metal3 0.4 53.0 26.0 53.0 23.0
+    v2 53.0 23.0
+    wire metal2 0.5 53.0 23.0 [expr {$core + 0.2}] 23.0
+    wire metal2 0.5 [expr {$bias_right - 0.2}] 69.0 54.0 69.0
+    v2 54.0 69.0
+    wire metal3 0.4 54.0 69.0 54.0 66.0
+    v2 54.0 66.0
+    wire metal2 0.5 54.0 66.0 [expr {$core + 0.2}] 66.0
+    wire metal3 0.6 [expr {$bias_right - 0.2}] 3.9 52.0 3.9 52.0 0.9 [expr {$core + 0.2}] 0.9
 
-    # IBOTA up a short jog to the integrator's mirror
-    wire metal2 0.5 51.0 64.8 53.0 64.8
-    v2 53.0 64.8
-    wire metal3 0.4 53.0 64.8 53.0 66.0
-    v2 53.0 66.0
-    wire metal2 0.5 53.0 66.0 58.8 66.0
-
-    # IBCMP down the gap to the Schmitt trigger's mirror
-    wire metal2 0.5 51.0 66.8 54.5 66.8
-    v2 54.5 66.8
-    wire metal3 0.4 54.5 66.8 54.5 0.9
-    wire metal3 0.6 54.5 0.9 58.8 0.9
-
-    # VDD from the bias's left pin, up the margin and over the bias to the core's left port
-    wire metal2 0.6 2.5 0.5 7.5 0.5
-    v2 2.5 0.5
-    wire metal3 0.4 2.5 0.5 2.5 76.0
-    v2 2.5 76.0
-    wire metal2 0.4 2.5 76.0 57.2 76.0
-    v2 57.2 76.0
-    wire metal3 0.4 57.2 76.0 57.2 52.8
-    v2 57.2 52.8
-    wire metal2 0.4 57.2 52.8 58.8 52.8
-
-    # VSS the same way, jumping the VDD riser on metal2
-    wire metal3 0.6 4.5 30.5 7.5 30.5
-    v2 4.5 30.5
-    wire metal2 0.4 1.0 30.5 4.5 30.5
-    v2 1.0 30.5
-    wire metal3 0.4 1.0 30.5 1.0 77.0
-    v2 1.0 77.0
-    wire metal2 0.4 1.0 77.0 56.0 77.0
-    v2 56.0 77.0
-    wire metal3 0.4 56.0 77.0 56.0 52.0
-    v2 56.0 52.0
-    wire metal2 0.4 56.0 52.0 58.8 52.0
-
-    # PD from its pin to the bias, with the kit's antenna diode at the pin
-    paint_box metal2 0 13.85 7.5 14.35
-    set diode [generate dpd sky130_fd_pr__diode_pw2nd_05v5 3.5 15.5 {w 0.45 l 0.45}]
-    lassign [bounds [dict get $diode viali]] a b c d
-    set x [expr {($a + $c) / 2}]
-    wire metal1 0.3 $x [expr {($b + $d) / 2}] $x 14.1
-    via_at via1 $x 14.1 0.26 0.32
-
-    # VCM and VIN from the left edge
-    paint_box metal2 0 78.95 58.8 79.45
-    paint_box metal2 0 151.58 58.8 152.18
-
-    # pins on the boundary
-    pin PD metal2 0 13.85 1.0 14.35
-    pin VCM metal2 0 78.95 1.0 79.45
-    pin VIN metal2 0 151.58 1.0 152.18
-    pin VREFP metal3 140.3 0 140.9 0.6
-    pin VREFN metal3 143.5 0 144.1 0.6
-    pin OUT metal2 190.33 0 190.93 0.6
-    pin VSS metal3 198.1 0 198.7 0.6
-    pin VDD metal3 200.1 0 200.7 0.6
+    # Supply stripes over the macro's height, on the bias's own
+    set vss_stripe [list [expr {$x_bias + 0.2}] [expr {$x_bias + 1.8}]]
+    set vdd_stripe [list [expr {$x_bias + 2.4}] [expr {$x_bias + 4.0}]]
+    pin VSS metal4 [lindex $vss_stripe 0] 0 [lindex $vss_stripe 1] $height
+    pin VDD metal4 [lindex $vdd_stripe 0] 0 [lindex $vdd_stripe 1] $height
     port VDD use power
     port VSS use ground
 
+    # Supply bars above the bias, joined to the stripes
+    set x_vss 55.3
+    set x_vdd 56.6
+    set y_vdd_bar [expr {$bias_top + 1.6}]
+    set y_vss_bar [expr {$bias_top + 3.4}]
+    supply_bars $vss_stripe $vdd_stripe $y_vss_bar $y_vdd_bar [list [lindex $vss_stripe 0] $x_vss] \
+        [list [lindex $vdd_stripe 0] $x_vdd]
+
+    # Supply feeds down the gap to the core's supply tracks
+    supply_feeds $x_vss $x_vdd $core $y_vss_bar $y_vdd_bar
+
+    # VCM from the left edge, over the bias and down the gap
+    set x_vcm 57.6
+    set y_vcm 141.0
+    paint_box metal2 0 [expr {$y_vcm - 0.25}] $x_vcm [expr {$y_vcm + 0.25}]
+    v2 $x_vcm $y_vcm
+    wire metal3 0.4 $x_vcm $y_vcm $x_vcm 79.2
+    v2 $x_vcm 79.2
+    wire metal2 0.5 $x_vcm 79.2 [expr {$core + 0.2}] 79.2
+
+    # VIN from the left edge, over the bias
+    paint_box metal2 0 151.58 [expr {$core + 0.4}] 152.18
+
+    # PD2 tied to VDD under the bias
+    set x_pd1 [expr {$x_bias + 14.0}]
+    set x_pd2 [expr {$x_bias + 8.44}]
+    paint_box metal2 [expr {$x_pd2 - 0.25}] 1.4 [expr {$x_pd2 + 0.25}] [expr {$y_bias + 0.5}]
+    v2 $x_pd2 1.6
+    wire metal3 0.6 $x_pd2 1.6 [lindex $vdd_stripe 0] 1.6
+    foreach offset {0.4 1.2} { via_at via3 [expr {[lindex $vdd_stripe 0] + $offset}] 1.6 0.5 }
+
+    # PD1 to the bottom edge, with the kit's antenna diode beside it
+    paint_box metal2 [expr {$x_pd1 - 0.25}] 0 [expr {$x_pd1 + 0.25}] [expr {$y_bias + 0.5}]
+    set diode [generate dpd sky130_fd_pr__diode_pw2nd_05v5 [expr {$x_pd1 + 0.8}] 0.6 {w 0.45 l 0.45}]
+    lassign [bounds [dict get $diode viali]] a b c d
+    set y [expr {($b + $d) / 2}]
+    via_at via1 [expr {($a + $c) / 2}] $y 0.26 0.32
+    paint_box metal2 [expr {$x_pd1 - 0.25}] [expr {$y - 0.2}] [expr {($a + $c) / 2 + 0.2}] [expr {$y + 0.2}]
+
+    # pins on the boundary
+    pin PD metal2 [expr {$x_pd1 - 0.25}] 0 [expr {$x_pd1 + 0.25}] 0.5
+    pin VCM metal2 0 [expr {$y_vcm - 0.25}] 1.0 [expr {$y_vcm + 0.25}]
+    pin VIN metal2 0 151.58 1.0 152.18
+    pin VREFP metal3 [expr {$core + 81.9}] 0 [expr {$core + 82.5}] 0.6
+    pin VREFN metal3 [expr {$core + 85.1}] 0 [expr {$core + 85.7}] 0.6
+    pin OUT metal2 [expr {$core + 131.93}] 0 [expr {$core + 132.53}] 0.6
+
     # The LEF's size is the whole drawing, the resistor implant above the integrator included
-    property FIXED_BBOX "0 0 [expr {round(211.44 * 100)}] [expr {round(153.56 * 100)}]"
+    property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 
     save nerasdm
     gds write nerasdm.gds

@@ -530,3 +530,239 @@ def test_command_fails_on_a_binary_waveform(tmp_path, capsys):
     assert measure.main(["offset", "--folder", str(tmp_path), "--vdd", "1.8", "-b", "0.6"]) == 1
     lines = capsys.readouterr().out.splitlines()
     assert len(lines) == 1 and lines[0].startswith("error: ") and "not a text file" in lines[0]
+
+
+# nerasdm2
+def hand_case(name, path):
+    """Write a hand-written case of tests/cases as a waveform: SIGNAL LEVEL: toggle times in us, and end: in us."""
+    columns, end = {}, None
+    for line in (CASES / name).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        signal, _, times = line.partition(":")
+        if signal == "end":
+            end = float(times) * 1e-6
+            continue
+        column, level = signal.split()
+        columns[column] = (VDD * int(level), [float(time) * 1e-6 for time in times.split()])
+    write(path, {column: levels(level, toggles, end) for column, (level, toggles) in columns.items()})
+
+
+def test_mean_between_a_ramp_and_a_step():
+    times, values = [0.0, 1.0, 2.0, 2.0 + 1e-9, 4.0], [0.0, 1.0, 1.0, 3.0, 3.0]
+    assert measure.mean_between(times, values, 0.0, 1.0) == pytest.approx(0.5)
+    assert measure.mean_between(times, values, 0.5, 1.5) == pytest.approx(0.875)
+    assert measure.mean_between(times, values, 1.0, 4.0) == pytest.approx(7 / 3, abs=1e-8)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.mean_between(times, values, 1.0, 5.0)
+
+
+@pytest.mark.parametrize("time, expected", [(25e-6, 90.0), (35e-6, 270.0), (20e-6, 0.0)])
+def test_phase_is_taken_behind_the_leader(time, expected):
+    assert measure.phase_deg([0.0, 20e-6, 40e-6], time) == pytest.approx(expected)
+
+
+def test_phase_needs_a_leader_edge_on_both_sides():
+    with pytest.raises(measure.MeasureError, match="no rising edge of the other channel on both sides"):
+        measure.phase_deg([0.0, 20e-6], 25e-6)
+
+
+# nerasdm2 convert
+def nerasdm2_convert_case(tmp_path, shift=(0.0, 0.0), pairs=(6, 6), columns=("v(pd1)", "v(pd2)", "v(out1)", "v(out2)")):
+    """Both channels released at 0.5 us, each at its input plus its own shift, channel 2 starting 3 us later."""
+    for name, inputs in measure.NERASDM2_CONVERT.items():
+        trains = [pulses([widths(share * B + extra)] * count, start)
+                  for share, extra, count, start in zip(inputs, shift, pairs, (2e-6, 5e-6))]
+        end = max(train[-1] for train in trains) + 1e-6
+        waves = [levels(VDD, [0.5e-6], end), levels(VDD, [0.5e-6], end)] + [levels(0.0, train, end) for train in trains]
+        write(tmp_path / f"nerasdm2_convert_{name}.txt", dict(zip(columns, waves)))
+
+
+@pytest.mark.parametrize("shift", [(0.0, 0.006), (-0.003, 0.0)])
+def test_nerasdm2_convert_gives_each_channel_its_own_error(tmp_path, capsys, shift):
+    nerasdm2_convert_case(tmp_path, shift)
+    measure.nerasdm2_convert(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["err_pct_fs"] == [pytest.approx(100 * value / B, abs=0.01) for value in shift] * 3
+    assert found["period_us"] == [pytest.approx(4 * KAPPA * DELTA / B * 1e6, rel=1e-3)] * 2
+    assert found["x_minus_plus_2_mv"] == [pytest.approx(1e3 * (0.5 * B + shift[1]), abs=0.05)]
+
+
+def test_nerasdm2_convert_with_the_outputs_exchanged_is_far_off(tmp_path, capsys):
+    nerasdm2_convert_case(tmp_path, columns=("v(pd1)", "v(pd2)", "v(out2)", "v(out1)"))
+    measure.nerasdm2_convert(tmp_path, VDD, B)
+    assert figures(capsys)["err_pct_fs"][:2] == [pytest.approx(100, abs=0.01), pytest.approx(-100, abs=0.01)]
+
+
+def test_nerasdm2_convert_without_pd2_fails(tmp_path):
+    nerasdm2_convert_case(tmp_path, columns=("v(pd1)", "v(pd)", "v(out1)", "v(out2)"))
+    with pytest.raises(measure.MeasureError, match="nerasdm2_convert_minus_plus channel 2: the waveform has no v\\(pd2\\)"):
+        measure.nerasdm2_convert(tmp_path, VDD, B)
+
+
+def test_nerasdm2_convert_needs_settled_pairs_on_each_channel(tmp_path):
+    nerasdm2_convert_case(tmp_path, pairs=(6, 3))
+    with pytest.raises(measure.MeasureError, match="minus_plus channel 2: 1 settled pulse pairs from 50 us after PD release, 3 needed"):
+        measure.nerasdm2_convert(tmp_path, VDD, B)
+
+
+# nerasdm2 wake-up: after each release a 5 us high pulse, then pairs of 10 and 10 us, so the first
+# settled high pulse rises 15 us after the first pulse
+def nerasdm2_wake_case(tmp_path, delays=(10e-6, 12e-6)):
+    releases = {"alone_then_running": (2e-6, 40e-6), "second_alone": (None, 2e-6), "together": (2e-6, 2e-6)}
+    for run, times in releases.items():
+        end = 200e-6
+        columns = {}
+        for channel, (release, delay) in enumerate(zip(times, delays), 1):
+            columns[f"v(pd{channel})"] = levels(VDD, [release] if release else [], end)
+            train = pulses([(5e-6, 10e-6)] + [(10e-6, 10e-6)] * 6, release + delay) if release else []
+            columns[f"v(out{channel})"] = levels(0.0, train, end)
+        write(tmp_path / f"nerasdm2_wake_{run}.txt", columns)
+
+
+def test_nerasdm2_wake_times_each_case(tmp_path, capsys):
+    nerasdm2_wake_case(tmp_path)
+    measure.nerasdm2_wake(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["t_wake_us"] == [pytest.approx(value, abs=1e-3) for value in (25, 27, 27, 25, 27)]
+    assert found["t_wake_worst_us"] == [pytest.approx(27, abs=1e-3)]
+
+
+def test_nerasdm2_wake_needs_channel_1_running_before_channel_2(tmp_path):
+    nerasdm2_wake_case(tmp_path, delays=(40e-6, 12e-6))
+    with pytest.raises(measure.MeasureError, match="alone_then_running: channel 1 made no whole high pulse before channel 2's release at 40.00 us"):
+        measure.nerasdm2_wake(tmp_path, VDD, B)
+
+
+# nerasdm2 handover and pulling, from the hand-written cases
+def handover_case(tmp_path, second_first="handover_overlap.txt", first_first="handover_gap.txt"):
+    hand_case(second_first, tmp_path / "nerasdm2_handover_second_first.txt")
+    hand_case(first_first, tmp_path / "nerasdm2_handover_first_first.txt")
+
+
+def test_nerasdm2_handover_wake_up_of_each_order(tmp_path, capsys):
+    handover_case(tmp_path)
+    measure.nerasdm2_handover(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["t_wake_us"] == [pytest.approx(4.0, abs=1e-3), pytest.approx(33.99, abs=1e-3)]
+    assert found["gap_second_first_ns"] == [pytest.approx(10, abs=0.1)]
+    assert found["gap_first_first_ns"] == [pytest.approx(-10, abs=0.1)]
+
+
+def test_nerasdm2_handover_in_the_wrong_order_fails(tmp_path):
+    handover_case(tmp_path, second_first="handover_gap.txt")
+    with pytest.raises(measure.MeasureError, match="second_first: PD1 rises -10.0 ns after PD2 falls"):
+        measure.nerasdm2_handover(tmp_path, VDD, B)
+
+
+def pulling_case(tmp_path, quarter="pulling_quarter.txt", half="pulling_half.txt"):
+    for name, (_, lag) in measure.NERASDM2_PULLING.items():
+        hand_case(quarter if lag == 0.25 else half, tmp_path / f"nerasdm2_pulling_{name}.txt")
+
+
+def test_nerasdm2_pulling_phase_and_shift(tmp_path, capsys):
+    pulling_case(tmp_path)
+    measure.nerasdm2_pulling(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["pull_pct_fs"] == [pytest.approx(1.0, abs=1e-6), pytest.approx(0.0, abs=1e-6)] * 4
+    assert found["phase_start_zero_quarter_deg"] == found["phase_end_zero_quarter_deg"] == [pytest.approx(90, abs=0.01)]
+    assert found["phase_start_plus_half_deg"] == found["phase_end_plus_half_deg"] == [pytest.approx(180, abs=0.01)]
+    assert found["lag_zero_half"] == [pytest.approx(0.5, abs=1e-4)]
+
+
+def test_nerasdm2_pulling_with_the_wrong_lag_fails(tmp_path):
+    pulling_case(tmp_path, half="pulling_quarter.txt")
+    with pytest.raises(measure.MeasureError, match="zero_half: channel 2 is released 0.250 periods after channel 1, 0.5 expected"):
+        measure.nerasdm2_pulling(tmp_path, VDD, B)
+
+
+# nerasdm2 modes: one channel runs at zero from 3 us, and the other is released at 162 us, steps at
+# 325 us and enters PD at 465 us
+MODES = {"release": 162e-6, "step": 325e-6, "entry": 465e-6, "end": 545e-6}
+
+
+def modes_case(tmp_path, crosstalk=(0.0, 0.0), kicks=((), ()), lost=(False, False), extra=(0.0, 0.0), stop=None):
+    """Pairs of the running channel at zero, shifted by crosstalk after the step.
+
+    kicks hold the shifts of the pairs from the one in progress at the release, and lost doubles one
+    pair after the PD entry. The supply of the running macro is extra above the one-channel macro's.
+    """
+    for index, (running, other) in enumerate(((1, 2), (2, 1))):
+        pairs, time, kick = [], 3e-6, list(kicks[index])
+        while time < MODES["end"] - 25e-6 and time < (stop or 1):
+            x = crosstalk[index] if time > MODES["step"] else 0.0
+            if time + 20e-6 > MODES["release"] and kick:
+                x = kick.pop(0)
+            high, low = widths(x)
+            if lost[index] and time > MODES["entry"] + 10e-6 and len(pairs) % 2:
+                high, low, lost = 2 * high, 2 * low, (False, False)
+            pairs.append((high, low))
+            time += high + low
+        end = MODES["end"]
+        ramp = [(0.0, 0.6), (MODES["step"] - 50e-9, 0.6), (MODES["step"] + 50e-9, 1.2), (end, 1.2)]
+        write(tmp_path / f"nerasdm2_modes_{running}.txt", {
+            f"v(pd{running})": levels(VDD, [1e-6], end),
+            f"v(pd{other})": levels(VDD, [MODES["release"], MODES["entry"]], end),
+            f"v(out{running})": levels(0.0, pulses(pairs, 3e-6), end),
+            f"v(out{other})": [(0.0, 0.0), (end, 0.0)],
+            f"v(vin{running}_source)": [(0.0, 0.9), (end, 0.9)],
+            f"v(vin{other}_source)": ramp,
+            "v(vcm_source)": [(0.0, 0.9), (end, 0.9)],
+            "v(out_ref)": levels(0.0, pulses([widths(0.0)] * 5, 3e-6), end),
+            "i(vdd)": [(0.0, -10e-6 - extra[index]), (end, -10e-6 - extra[index])],
+            "i(vdd_ref)": [(0.0, -10e-6), (end, -10e-6)],
+        })
+
+
+def test_nerasdm2_modes_quiet_channels(tmp_path, capsys):
+    modes_case(tmp_path)
+    measure.nerasdm2_modes(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["crosstalk_pct_fs"] == [pytest.approx(0, abs=1e-6)] * 2
+    assert found["event_pct_fs"] == [pytest.approx(0, abs=1e-6)] * 4
+    assert found["off_period_pairs"] == [0, 0]
+    assert found["idle_extra_ua"] == [pytest.approx(0, abs=1e-6)] * 2
+    assert found["pairs_release_1"] == [4]
+
+
+def test_nerasdm2_modes_crosstalk_and_current_of_each_channel(tmp_path, capsys):
+    modes_case(tmp_path, crosstalk=(0.0012, -0.0006), extra=(0.15e-6, 0.05e-6))
+    measure.nerasdm2_modes(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["crosstalk_pct_fs"] == [pytest.approx(0.2, abs=1e-4), pytest.approx(-0.1, abs=1e-4)]
+    assert found["idle_extra_ua"] == [pytest.approx(0.15, abs=1e-6), pytest.approx(0.05, abs=1e-6)]
+    assert found["event_entry_1_pct_fs"] == [pytest.approx(0, abs=1e-6)]
+
+
+@pytest.mark.parametrize("kicks, expected", [((0.0006, -0.0012), -0.2), ((-0.0006, 0.0012), 0.2), ((0.0012, -0.0006), 0.2)])
+def test_nerasdm2_modes_takes_the_largest_move_at_the_release(tmp_path, capsys, kicks, expected):
+    modes_case(tmp_path, kicks=(kicks, ()))
+    measure.nerasdm2_modes(tmp_path, VDD, B)
+    found = figures(capsys)
+    assert found["event_release_1_pct_fs"] == [pytest.approx(expected, abs=1e-4)]
+    assert found["event_release_2_pct_fs"] == [pytest.approx(0, abs=1e-6)]
+
+
+def test_nerasdm2_modes_counts_a_lost_pulse(tmp_path, capsys):
+    modes_case(tmp_path, lost=(False, True))
+    measure.nerasdm2_modes(tmp_path, VDD, B)
+    assert figures(capsys)["off_period_pairs"] == [0, 1]
+
+
+def test_nerasdm2_modes_with_a_channel_that_stops_fails(tmp_path):
+    modes_case(tmp_path, stop=MODES["entry"] + 5e-6)
+    with pytest.raises(measure.MeasureError, match="nerasdm2_modes_1: the pairs do not cover PD2's entry at 465.00 us"):
+        measure.nerasdm2_modes(tmp_path, VDD, B)
+
+
+def test_nerasdm2_modes_without_the_step_fails(tmp_path):
+    modes_case(tmp_path)
+    path = tmp_path / "nerasdm2_modes_1.txt"
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(vin2_source)")
+    rows = [line.split() for line in lines[1:]]
+    for row in rows:
+        row[column] = "6.0e-01"
+    path.write_text("\n".join([lines[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(measure.MeasureError, match="VIN2 does not step from -0.5b to \\+0.5b"):
+        measure.nerasdm2_modes(tmp_path, VDD, B)
