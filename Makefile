@@ -11,7 +11,7 @@ PDK_ROOT ?= /opt/pdk
 FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT FLOW_HOME
 
-NERASDM2_BENCHES := nerasdm2_convert nerasdm2_wake nerasdm2_handover nerasdm2_linearity nerasdm2_active nerasdm2_powerdown nerasdm2_offset nerasdm2_modes nerasdm2_pulling
+NERASDM2_BENCHES := nerasdm2_convert nerasdm2_wake nerasdm2_handover nerasdm2_linearity nerasdm2_active nerasdm2_idle nerasdm2_powerdown nerasdm2_offset nerasdm2_modes nerasdm2_pulling
 
 .PHONY: all run test setup layout osdi cosim flow pytest signoff pending clean offset-corners crossings schematic currents model-figures plots $(BENCHES)
 .PHONY: nerasdm2 $(NERASDM2_BENCHES)

@@ -1,8 +1,6 @@
 * nerasdm2 mode changes and crosstalk beside a running channel
 .include ../cells/nerasdm2.sp
-.include ../cells/nerasdm.sp
 .include nerasdm2_supplies.sp
-.include nerasdm2_reference.sp
 
 * One channel runs at zero input from 1 us. The other is released at 162 us at -0.5b, steps to
 * +0.5b at 325 us and enters PD at 465 us. Each stage leaves room for the 50 us wake-up limit and
@@ -14,22 +12,16 @@ vin2 vin2_source 0 pwl(0 {vcm + low2*b} {step - 50n} {vcm + low2*b} {step + 50n}
 vpd1 pd1_drive 0 pwl(0 {vdd} {release1} {vdd} {release1 + 1n} 0 {entry1} 0 {entry1 + 1n} {vdd})
 vpd2 pd2_drive 0 pwl(0 {vdd} {release2} {vdd} {release2 + 1n} 0 {entry2} 0 {entry2 + 1n} {vdd})
 
-* The one-channel macro runs beside the first stage at the same input, for the supply current of a
-* channel held in PD. It enters PD at 120 us, after its fourth rising edge at every corner, to
-* save simulation time.
-vin_ref vin_ref_source 0 {vcm}
-vpd_ref pd_ref_drive 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 120u 0 120.001u {vdd})
-
 .control
 * Steps of at most 20 ns, because at 50 ns the decoded pairs scatter by 0.15% FS, close to the limits.
 set wr_singlescale
 set wr_vecnames
-save v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source) v(out_ref) i(vdd) i(vdd_ref)
+save v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source)
 
 * channel 1 runs
 reset
 tran 20n 545u
-wrdata nerasdm2_modes_1.txt v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source) v(out_ref) i(vdd) i(vdd_ref)
+wrdata nerasdm2_modes_1.txt v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source)
 
 * channel 2 runs
 alterparam release1=162u
@@ -42,5 +34,5 @@ alterparam low2=0
 alterparam high2=0
 reset
 tran 20n 545u
-wrdata nerasdm2_modes_2.txt v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source) v(out_ref) i(vdd) i(vdd_ref)
+wrdata nerasdm2_modes_2.txt v(pd1) v(pd2) v(out1) v(out2) v(vin1_source) v(vin2_source) v(vcm_source)
 .endc

@@ -588,12 +588,11 @@ def event_pairs(edges, event, b, name, what):
 
 
 def nerasdm2_modes(folder, vdd, b):
-    """A running channel across the other's release, input step and PD entry, and its supply beside the one-channel macro.
+    """A running channel across the other's release, input step and PD entry.
 
     The running channel's pairs across each event are held to its mean before the event. Its
     crosstalk is the mean of its settled pairs after the other's input step, the first pair left
-    out, less the mean of those before it. Its supply current over two whole periods is compared
-    with that of the one-channel macro at the same input, while the other channel is in PD.
+    out, less the mean of those before it.
     """
     for running, other in ((1, 2), (2, 1)):
         name = f"nerasdm2_modes_{running}"
@@ -609,20 +608,6 @@ def nerasdm2_modes(folder, vdd, b):
         if not start + WAKE_LIMIT < release < release + WAKE_LIMIT < step < entry:
             raise MeasureError(f"{name}: the events are out of order or closer than the wake-up limit")
         edges = channel_edges(trace, vdd, running)
-
-        # supply beside the one-channel macro, the other channel in PD
-        for column in ("i(vdd)", "i(vdd_ref)"):
-            if column not in trace:
-                raise MeasureError(f"{name}: the waveform has no {column}")
-        currents = []
-        for column, out in (("i(vdd)", edges), ("i(vdd_ref)", output_edges(trace, vdd, "v(out_ref)"))):
-            rises = [edge.time for edge in out if edge.rising]
-            if len(rises) < 4 or rises[3] > release:
-                raise MeasureError(f"{name}: {column} needs four rising edges of its OUT before PD{other} falls")
-            currents.append(-mean_between(trace["time"], trace[column], rises[1], rises[3]))
-        print(f"i_running_{running}_ua = {1e6 * currents[0]:.4f}")
-        print(f"i_reference_{running}_ua = {1e6 * currents[1]:.4f}")
-        print(f"idle_extra_ua = {1e6 * (currents[0] - currents[1]):.5f}")
 
         # pairs across the release and the PD entry
         before_release = enough(pairs_between(edges, start + WAKE_LIMIT, release, b), f"{name} before PD{other} falls")

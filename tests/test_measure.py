@@ -681,11 +681,11 @@ def test_nerasdm2_pulling_with_the_wrong_lag_fails(tmp_path):
 MODES = {"release": 162e-6, "step": 325e-6, "entry": 465e-6, "end": 545e-6}
 
 
-def modes_case(tmp_path, crosstalk=(0.0, 0.0), kicks=((), ()), lost=(False, False), extra=(0.0, 0.0), stop=None):
+def modes_case(tmp_path, crosstalk=(0.0, 0.0), kicks=((), ()), lost=(False, False), stop=None):
     """Pairs of the running channel at zero, shifted by crosstalk after the step.
 
     kicks hold the shifts of the pairs from the one in progress at the release, and lost doubles one
-    pair after the PD entry. The supply of the running macro is extra above the one-channel macro's.
+    pair after the PD entry.
     """
     for index, (running, other) in enumerate(((1, 2), (2, 1))):
         pairs, time, kick = [], 3e-6, list(kicks[index])
@@ -708,9 +708,6 @@ def modes_case(tmp_path, crosstalk=(0.0, 0.0), kicks=((), ()), lost=(False, Fals
             f"v(vin{running}_source)": [(0.0, 0.9), (end, 0.9)],
             f"v(vin{other}_source)": ramp,
             "v(vcm_source)": [(0.0, 0.9), (end, 0.9)],
-            "v(out_ref)": levels(0.0, pulses([widths(0.0)] * 5, 3e-6), end),
-            "i(vdd)": [(0.0, -10e-6 - extra[index]), (end, -10e-6 - extra[index])],
-            "i(vdd_ref)": [(0.0, -10e-6), (end, -10e-6)],
         })
 
 
@@ -721,16 +718,14 @@ def test_nerasdm2_modes_quiet_channels(tmp_path, capsys):
     assert found["crosstalk_pct_fs"] == [pytest.approx(0, abs=1e-6)] * 2
     assert found["event_pct_fs"] == [pytest.approx(0, abs=1e-6)] * 4
     assert found["off_period_pairs"] == [0, 0]
-    assert found["idle_extra_ua"] == [pytest.approx(0, abs=1e-6)] * 2
     assert found["pairs_release_1"] == [4]
 
 
-def test_nerasdm2_modes_crosstalk_and_current_of_each_channel(tmp_path, capsys):
-    modes_case(tmp_path, crosstalk=(0.0012, -0.0006), extra=(0.15e-6, 0.05e-6))
+def test_nerasdm2_modes_crosstalk_of_each_channel(tmp_path, capsys):
+    modes_case(tmp_path, crosstalk=(0.0012, -0.0006))
     measure.nerasdm2_modes(tmp_path, VDD, B)
     found = figures(capsys)
     assert found["crosstalk_pct_fs"] == [pytest.approx(0.2, abs=1e-4), pytest.approx(-0.1, abs=1e-4)]
-    assert found["idle_extra_ua"] == [pytest.approx(0.15, abs=1e-6), pytest.approx(0.05, abs=1e-6)]
     assert found["event_entry_1_pct_fs"] == [pytest.approx(0, abs=1e-6)]
 
 
