@@ -7,10 +7,12 @@ sampling clock in the analog part. A counter in your digital domain, ``nerasdm_t
 width of OUT in 50 ns steps, and each pulse pair decodes to one input value. The macro wakes from power-down to
 settled pulses in under 18 us at every corner, so you can run it in bursts.
 
-The IP has three parts:
+The IP has four parts:
 
 - the analog macro ``nerasdm`` (bias, active-RC integrator, Schmitt trigger and feedback driver), drawn whole
   as a hard macro of 211.44 by 153.56 um with its GDS and LEF, and signed off on its extraction;
+- the two-channel macro ``nerasdm2``, two such cores on one bias and one set of references, drawn as a hard macro
+  of 357.48 by 153.56 um;
 - the counting logic ``nerasdm_tdc`` in synthesisable SystemVerilog, taken through the kit's OpenROAD flow on
   sky130hd;
 - a Verilog-A model for OpenVAF, fitted to block simulations at each corner.
@@ -20,7 +22,7 @@ The IP has three parts:
    VIN --Rin--+--[integrator: OTA, C]--Y--[Schmitt trigger, Ra/Rb]--C--[driver]--+--> OUT
               |                                                       |          |
               +--Rf-------------------------- Z <-------------------- +          +--> nerasdm_tdc --> words
-   PD --> bias (RDY releases the core)             Z = VREFP or VREFN
+   PD --> bias (EN releases the core)              Z = VREFP or VREFN
 
 Operation
 ---------
@@ -37,8 +39,8 @@ half-periods run from 6.8 to 20.5 us at tt. Comparator and driver delays and the
 widths of a pair in proportion, so they move the period but not the duty cycle.
 
 PD high turns the bias off, shorts the integrating capacitor, opens Rin, parks Z at VCM and holds OUT low. At PD
-release the bias starts first. Its ready output RDY then releases the integrator, driver and comparator
-together, 2.2 to 5.5 us later, and the first high pulse already has its full width. The first counted word after
+release the bias starts first. Its ready output EN then releases the integrator, driver and comparator
+together, 2.1 to 5.5 us later, and the first high pulse already has its full width. The first counted word after
 PD is marked partial and dropped by the decoder.
 
 Pins
@@ -156,15 +158,15 @@ drives a sky130_fd_sc_hd__inv_1.
 Characteristics
 ---------------
 
-The schematic columns come from ``make schematic``
-(``signoff sim signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot``), the same transistors with
-no layout. That run ends with an error status, because it judges period_typical at every corner that it is given.
-The extracted columns come from ``signoff run signoff/nerasdm.toml`` in ``make signoff`` (the sign-off step of ``make test``), with the whole macro drawn
-and extracted, bias and pins included. signoff's own tables mark these figures "on the schematic", because the
-benches' kit cells (the PD buffer and the load inverter) are simulated from their schematics. The model columns
-come from ``make model-figures``, which fits the model to the extracted blocks and runs the macro's own convert,
-wake and linearity benches on it. A blank model cell is a figure that the model does not represent (supply
-currents, mismatch, the OTA loop and the bias start-up).
+The schematic columns come from ``make schematic`` of the same day on this tree (``signoff sim signoff/nerasdm.toml
+... --schematic --corner tt,slow_cold,fast_hot``), the same transistors with no layout. That run ends with an error
+status, because it judges period_typical at every corner that it is given. The extracted columns come from
+``signoff run signoff/nerasdm.toml`` in ``make test``, in the CI run of this tree in a fresh clone (2026-12-21, 27 min 26 s on 8 cores), with
+the whole macro drawn and extracted, bias and pins included. signoff's own tables mark these figures "on the
+schematic", because the benches' kit cells (the PD buffer and the load inverter) are simulated from their
+schematics. The model columns come from ``make model-figures``, which fits the model to the extracted blocks and
+runs the macro's own convert, wake and linearity benches on it. A blank model cell is a figure that the model does
+not represent (supply currents, mismatch, the OTA loop and the bias start-up).
 
 .. list-table::
    :header-rows: 1
@@ -181,146 +183,147 @@ currents, mismatch, the OTA loop and the bias start-up).
      - Model tt
      - slow_cold
      - fast_hot
-   * - wake_up, PD release to the first high pulse within 2% of its settled width, worst input
+   * - wake_up, PD release to the rising edge of the first high pulse within 2% of its settled width, worst
+       input (the first whole settled pair ends about one period later)
      - at most 50 us (stretch 25 us)
      - 12.8 us
      - 17.1 us
      - 9.8 us
      - 13.2 us
-     - 17.6 us
+     - 17.7 us
      - 10.1 us
      - 13.5 us
      - 18.2 us
      - 10.3 us
    * - duty_linearity, largest distance from the best-fit line over nine inputs
      - at most 0.5% FS
-     - 0.035%
-     - 0.044%
-     - 0.079%
-     - 0.018%
-     - 0.0045%
-     - 0.022%
-     - 0.0092%
-     - 0.0070%
-     - 0.0116%
+     - 0.046%
+     - 0.046%
+     - 0.037%
+     - 0.0103%
+     - 0.0037%
+     - 0.0310%
+     - 0.0031%
+     - 0.0062%
+     - 0.0060%
    * - active_current, VDD at zero input
      - at most 20 uA at tt
-     - 9.91 uA
-     - 7.98 uA
-     - 13.43 uA
-     - 9.93 uA
-     - 7.99 uA
-     - 13.46 uA
+     - 9.82 uA
+     - 7.89 uA
+     - 13.33 uA
+     - 9.83 uA
+     - 7.90 uA
+     - 13.36 uA
      -
      -
      -
    * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together, 20 to 40 us after PD
      - at most 200 nA
-     - 52.1 nA
-     - 58.1 nA
-     - 52.3 nA
-     - 54.4 nA
-     - 69.2 nA
-     - 55.1 nA
+     - 44.0 nA
+     - 54.0 nA
+     - 42.9 nA
+     - 45.3 nA
+     - 62.6 nA
+     - 44.5 nA
      -
      -
      -
    * - the same, 180 to 200 us after PD, settled
      - none
+     - 5.3 nA
+     - 6.0 nA
+     - 5.6 nA
+     - 5.5 nA
      - 6.3 nA
-     - 6.8 nA
-     - 6.8 nA
-     - 6.6 nA
-     - 7.2 nA
-     - 7.2 nA
+     - 5.8 nA
      -
      -
      -
    * - duty_offset, mean less and plus 3 sigma of 30 fixed-seed mismatch samples
      - within 2% FS
-     - -0.88 to 0.89%
-     - -0.92 to 0.87%
-     - -0.80 to 0.86%
-     - -0.93 to 0.82%
-     - -0.99 to 0.80%
-     - -0.89 to 0.82%
+     - -0.55 to 0.49%
+     - -0.60 to 0.48%
+     - -0.54 to 0.51%
+     - -0.59 to 0.69%
+     - -0.65 to 0.67%
+     - -0.56 to 0.70%
      -
      -
      -
    * - period_typical, period at zero input
      - 19 to 21 us at tt
-     - 19.76 us
-     - 24.28 us
-     - 15.89 us
-     - 20.05 us
-     - 24.64 us
+     - 19.77 us
+     - 24.31 us
+     - 15.85 us
+     - 20.06 us
+     - 24.66 us
      - 16.10 us
-     - 20.10 us
-     - 24.69 us
+     - 20.11 us
+     - 24.71 us
      - 16.16 us
    * - conversion_error, decoded input less applied at -0.5b, 0, +0.5b
      - within 2% FS
-     - -0.135, -0.009, 0.124%
-     - -0.160, -0.027, 0.131%
-     - -0.113, 0.054, 0.124%
-     - -0.118, 0.035, 0.176%
-     - -0.158, -0.016, 0.137%
-     - -0.105, 0.032, 0.186%
-     - -0.073, 0.027, 0.110%
-     - -0.098, 0.006, 0.117%
-     - -0.048, 0.047, 0.128%
+     - -0.128, 0.027, 0.195%
+     - -0.157, 0.030, 0.111%
+     - -0.109, 0.016, 0.140%
+     - -0.137, -0.003, 0.176%
+     - -0.151, -0.016, 0.137%
+     - -0.109, 0.052, 0.176%
+     - -0.073, 0.020, 0.112%
+     - -0.101, 0.002, 0.105%
+     - -0.050, 0.042, 0.130%
    * - the same, decoded from the words of nerasdm_tdc
      - none
-     - -0.151, 0.063, 0.113%
-     - -0.205, -0.206, 0.180%
-     - -0.118, 0.157, 0.000%
-     - -0.117, 0.249, 0.037%
-     - -0.095, 0.203, 0.202%
-     - -0.058, 0.155, 0.290%
-     - -0.023, 0.000, 0.112%
-     - -0.000, 0.051, 0.051%
-     - -0.020, -0.155, 0.162%
+     - -0.379, 0.063, 0.151%
+     - -0.154, 0.103, 0.128%
+     - -0.236, 0.211, 0.158%
+     - -0.350, 0.000, 0.112%
+     - -0.190, 0.051, 0.228%
+     - -0.000, -0.000, 0.155%
+     - -0.023, 0.062, 0.130%
+     - -0.208, 0.051, 0.126%
+     - -0.058, 0.052, 0.069%
    * - integrator_phase_margin, lowest of three load currents
      - at least 60 deg
-     - 79.5 deg
+     - 79.7 deg
      - 84.8 deg
-     - 73.6 deg
-     - 73.2 deg
+     - 73.9 deg
+     - 73.4 deg
      - 78.9 deg
-     - 67.1 deg
+     - 67.4 deg
      -
      -
      -
    * - bias_startup, reference current within 5%
      - at most 10 us
-     - 1.97 us
-     - 1.84 us
-     - 1.46 us
+     - 1.99 us
+     - 1.86 us
+     - 1.49 us
      - 2.17 us
-     - 2.33 us
-     - 1.61 us
+     - 2.25 us
+     - 1.63 us
      -
      -
      -
    * - model_period, model less transistors, period at zero input
      - within 2%
-     - 0.64%
-     - 0.57%
-     - 0.51%
-     - 0.22%
-     - 0.18%
-     - 0.34%
+     - 0.60%
+     - 0.47%
+     - 0.78%
+     - 0.26%
+     - 0.21%
+     - 0.35%
      -
      -
      -
    * - model_duty, model less transistors, duty at -0.5b and +0.5b
      - within 1% FS
-     - -0.008, 0.060%
-     - -0.020, 0.059%
-     - 0.004, 0.060%
-     - -0.066, 0.044%
-     - -0.020, 0.060%
-     - -0.059, 0.057%
+     - -0.090, 0.053%
+     - 0.005, 0.054%
+     - -0.015, 0.056%
+     - -0.064, 0.064%
+     - -0.032, 0.050%
+     - -0.046, 0.059%
      -
      -
      -
@@ -332,15 +335,15 @@ currents, mismatch, the OTA loop and the bias start-up).
      -
      -
      -
-     - 58.4 dB
-     - 58.0 dB
-     - 56.9 dB
+     - 57.3 dB
+     - 58.7 dB
+     - 56.7 dB
    * - comparator_delay_down and _up, S crossing VCM to the Z edge, the project's own
      - at most 120 ns at tt
      -
      -
      -
-     - 97.1, 78.1 ns
+     - 97.7, 78.6 ns
      -
      -
      -
@@ -349,21 +352,20 @@ currents, mismatch, the OTA loop and the bias start-up).
 
 Notes on the table:
 
-- The binding rows hold at every corner on the whole extracted macro, and ``signoff run`` of the four
+- The binding rows hold at every corner on the whole extracted macro, and ``signoff run`` of the five
   configurations ended SIGNOFF PASS. period_typical binds at tt only. The drawn bias, core and macro are also
   signed off alone: the bias's startup and its output current within 5% of 0.532, 0.434 and 0.712 uA at the
-  three corners, the core's and the macro's conversion errors of at most 0.182 and 0.184% FS, and the macro's
-  area of 32,469 um2 against a goal of 35,000 um2.
+  three corners (0.527, 0.429 and 0.706 uA), the core's and the macro's conversion errors of at most 0.186% and
+  0.158% FS, and the macro's area of 32,469 um2 against a goal of 35,000 um2. nerasdm2 is signed off alone the same
+  way, in its own configuration.
 - The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
 - The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD, so the
   row's window figure is about eight times the settled one.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
-  columns fit the model to the schematic blocks, and the schematic
-  model run gave 58.0, 58.5 and 56.8 dB of SNDR. The SNDR figures come from the sndr bench alone at its 50 ns
-  maximum step, run after the signoff run, because that run's 100 ns step moved the figure by 1.04 dB at tt.
-  The CI run of this tree in a fresh clone gave the same figures.
+  columns fit the model to the schematic blocks. The SNDR comes from the model fitted to the extracted blocks,
+  and the schematic run gave 58.4, 58.9 and 57.4 dB.
 - The word-decoded error counts OUT at 20 MHz, so each pair carries up to one count of error in each width. No
   row binds it, but the convert bench fails if a settled word differs from its edges by more than one count.
 
@@ -562,9 +564,12 @@ Layout
    ``make layout`` draws it with the kit's device generators in Magic and writes ``build/layout/nerasdm.gds``
    and ``nerasdm.lef``.
 
-Place the macro from its GDS and LEF. Every pin lies on the boundary, and the LEF covers the rest of the macro
-with obstructions on every metal that it uses (local interconnect to metal4). The origin is the lower left
-corner.
+Place the macro from its GDS and LEF. Every signal pin lies on the boundary, VDD and VSS are metal4 stripes
+1.6 um wide over the macro's height, and the LEF covers the rest of the macro with obstructions on every metal
+that it uses (local interconnect to metal4). The macro has no metal5, so a power grid of metal5 straps, such as
+the sky130hd platform's stock grid, connects to the stripes where it crosses them. The placement bench proves
+this for both macros: each LEF placed in a small sky130hd floorplan with that grid leaves no supply net open
+(pdngen, then check_power_grid). The origin is the lower left corner.
 
 .. list-table:: Pins of the drawn macro
    :header-rows: 1
@@ -573,14 +578,22 @@ corner.
      - Layer
      - Edge
      - Place (um)
+   * - VSS
+     - metal4
+     - whole height
+     - x 7.20 to 8.80
+   * - VDD
+     - metal4
+     - whole height
+     - x 9.40 to 11.00
    * - PD
      - metal2
-     - left
-     - y 13.85 to 14.35, with the kit's antenna diode beside it
+     - bottom
+     - x 20.75 to 21.25, with the kit's antenna diode beside it
    * - VCM
      - metal2
      - left
-     - y 78.95 to 79.45
+     - y 140.75 to 141.25
    * - VIN
      - metal2
      - left
@@ -597,18 +610,226 @@ corner.
      - metal2
      - bottom
      - x 190.33 to 190.93
-   * - VSS
-     - metal3
-     - bottom
-     - x 198.10 to 198.70
-   * - VDD
-     - metal3
-     - bottom
-     - x 200.10 to 200.70
 
 .. figure:: nerasdm_tdc_layout.png
 
    ``nerasdm_tdc`` after the stock OpenROAD flow on sky130hd, 80 um square (``make flow``).
+
+Two channels: nerasdm2
+----------------------
+
+``nerasdm2`` converts two channels with one bias and one set of references, for a node that converts a few slow
+channels in bursts. Its cores are the core of ``nerasdm``, mirrored about the bias. The bias runs while either
+channel runs. Each channel's two bias lines pass a 1 um PMOS switch that its own PD opens, and an NMOS clamp holds
+its OTA's bias input low in PD, so a channel in PD draws leakage only while the other runs. Each channel's EN rises
+one ready delay after its lines close, so a channel released while the other runs starts on a settled OTA. Against
+two one-channel macros, nerasdm2 saves 0.56 uA at tt (19.10 against twice 9.83 uA, both from the CI run) and a set
+of reference pins.
+
+.. code-block:: text
+
+   PD1, PD2 --> bias (runs on PD1 and PD2) --IBOTA1, IBCMP1, EN1--> core 1 --> OUT1      VIN1 --> core 1
+                                            --IBOTA2, IBCMP2, EN2--> core 2 --> OUT2      VIN2 --> core 2
+   VCM, VREFP, VREFN --> both cores, over paths of equal length
+
+.. list-table:: nerasdm2
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Notes
+   * - VDD, VSS
+     - supply
+     - metal4 stripes over the macro's height
+   * - VIN1, VIN2
+     - analog in
+     - each channel's input, VCM - 0.3 V to VCM + 0.3 V
+   * - VCM, VREFP, VREFN
+     - reference in
+     - shared by the channels
+   * - PD1, PD2
+     - digital in
+     - each channel's power-down, with the kit's antenna diode; the bias stops when both are high
+   * - OUT1, OUT2
+     - digital out
+     - each channel's output, as OUT of ``nerasdm``
+
+Each figure below is the worst of the two channels, on the whole extracted nerasdm2, from ``signoff run
+signoff/nerasdm.toml`` in the CI run of this tree (``.ci/run`` in a fresh clone, 2026-12-21, 27 min 26 s on 8
+cores). The offset at slow_cold and fast_hot comes from ``make offset-corners`` of the same day.
+
+.. list-table:: Rows of nerasdm2, worst of the two channels
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Status
+   * - nerasdm2_period_typical, period at zero input, both at 0
+     - 19 to 21 us, tt
+     - 20.06 to 20.12 us
+     -
+     -
+     - met
+   * - nerasdm2_conversion_error, (-0.5b, +0.5b), (0, 0), (+0.5b, -0.5b)
+     - within 2% FS
+     - 0.166%
+     - -0.159%
+     - 0.186%
+     - met
+   * - nerasdm2_wake_up, each alone, both, channel 2 beside a running channel 1, at -0.5b
+     - at most 50 us
+     - 13.2 us
+     - 17.7 us
+     - 10.2 us
+     - met
+   * - nerasdm2_handover_wake, PD1 rising 10 ns after and before PD2 falls
+     - at most 50 us
+     - 12.8 us
+     - 15.9 us
+     - 10.2 us
+     - met
+   * - nerasdm2_duty_linearity, channel 1 over nine inputs, channel 2 at +0.3b
+     - at most 0.5% FS
+     - 0.020%
+     - 0.014%
+     - 0.038%
+     - met
+   * - nerasdm2_active_current, both channels at zero input
+     - at most 20 uA, tt
+     - 19.10 uA
+     -
+     -
+     - met
+   * - nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both
+     - at most 200 nA
+     - 88.6 nA
+     - 132.9 nA
+     - 89.0 nA
+     - met
+   * - nerasdm2_duty_offset_1 and _2, mean and 3 sigma of 30 samples
+     - within 2% FS
+     - -0.85 to 0.92%
+     - -0.92 to 0.92%
+     - -0.82 to 0.92%
+     - met
+   * - nerasdm2_crosstalk, shift when the other steps -0.5b to +0.5b
+     - within 0.2% FS
+     - 0.074 to 0.075%
+     - 0.080 to 0.081%
+     - 0.079 to 0.080%
+     - met
+   * - nerasdm2_pulling, shift from the one-channel macro, released a quarter and a half period apart, at 0 and +0.4b
+     - within 0.2% FS
+     - -0.001 to 0.070%
+     - -0.001 to 0.063%
+     - 0.000 to 0.079%
+     - met
+   * - nerasdm2_mode_step, running channel's pairs across the other's release and PD entry
+     - within 0.2% FS
+     - -0.052 to 0.143%
+     - -0.071 to 0.065%
+     - -0.100 to 0.159%
+     - met
+   * - nerasdm2_mode_pairs, pairs lost or added through those events
+     - 0
+     - 0
+     - 0
+     - 0
+     - met
+   * - nerasdm2_idle_current, one channel in PD, less the one-channel macro
+     - within 0.2 uA, tt and fast_hot
+     - -0.0006 to 0.0032 uA
+     -
+     - -0.0005 to 0.0176 uA
+     - met
+   * - macro_conversion_error of nerasdm2_macro, both channels
+     - within 2% FS
+     - 0.180%
+     - -0.158%
+     - 0.189%
+     - met
+   * - nerasdm2.area_um2, goal
+     - at most 55,000 um2
+     - 54,895 um2
+     -
+     -
+     - met
+
+
+The pulling bench releases channel 2 a quarter and a half period after channel 1, both at 0 and at 0.4b, beside the
+one-channel macro on its own supply and references. The phase between the channels moves by 0.0 to 8.2 degrees over
+a run at the three corners (at tt from 82.5 to 85.7 degrees after a quarter-period release at 0, and from 171.6 to
+173.4 degrees after a half-period one). Each channel decodes within 0.004% FS of the one-channel macro at 0 and
+within 0.079% FS at 0.4b, where both channels draw their reference current through the shared 1 kOhm.
+
+The modes bench runs one channel at zero input while the other is released at -0.5b, steps to 0.5b and enters PD. A
+full-scale step of one channel moves the other's decoded value by 0.074 to 0.081% FS, the pairs of the running
+channel across the other's release and PD entry stay within 0.159% FS of its mean before each event, and no pair is
+lost or added. With one channel in PD, nerasdm2 draws -0.0006 to 0.0176 uA more than the one-channel macro at tt
+and fast_hot (idle bench). The handover bench raises PD1 10 ns after and 10 ns before PD2 falls, so that in one
+order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
+
+.. figure:: nerasdm2_layout.png
+
+   The drawn nerasdm2, 357.48 by 153.56 um (54,895 um2): core 2 mirrored at the left, the bias in the middle
+   column over the PD pins and their antenna diodes, core 1 at the right. ``make layout`` writes
+   ``build/layout/nerasdm2.gds`` and ``nerasdm2.lef``.
+
+.. list-table:: Pins of nerasdm2
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Edge
+     - Place (um)
+   * - VSS
+     - metal4
+     - whole height
+     - x 156.74 to 158.34
+   * - VDD
+     - metal4
+     - whole height
+     - x 158.94 to 160.54
+   * - VCM
+     - metal4
+     - top
+     - x 174.44 to 175.04
+   * - VREFN
+     - metal2
+     - top
+     - x 178.44 to 179.04
+   * - VREFP
+     - metal3
+     - top
+     - x 182.44 to 183.04
+   * - VIN2
+     - metal2
+     - top
+     - x 152.84 to 153.84
+   * - VIN1
+     - metal2
+     - top
+     - x 203.64 to 204.64
+   * - PD2
+     - metal2
+     - bottom
+     - x 164.73 to 165.23
+   * - PD1
+     - metal2
+     - bottom
+     - x 170.29 to 170.79
+   * - OUT2
+     - metal2
+     - bottom
+     - x 20.51 to 21.11
+   * - OUT1
+     - metal2
+     - bottom
+     - x 336.37 to 336.97
+
 
 Limitations
 -----------
@@ -617,6 +838,6 @@ Limitations
   ramp. The startup bench ramps the supply in 100 us, and a much slower ramp is not covered.
 - The bias mirror's decoupling capacitor goes to VSS, so a fast step on VDD moves the mirror's gate-source
   voltage. No bench covers supply steps.
-- RDY stays high through a supply dip to 0.5 V, although the bias is dead for that time.
+- EN stays high through a supply dip to 0.5 V, although the bias is dead for that time.
 - The OTA's unity-gain frequency at slow_cold is 1.2 to 1.4 MHz.
 - The counting logic's fast timing corner is at 1.95 V, the highest that the kit's Liberty gives.

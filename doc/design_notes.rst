@@ -601,3 +601,80 @@ Corrupted words that passed the convert bench
    words) had passed with words 4 counts short at slow_cold, because nothing compared words with
    edges. The convert bench now fails when a settled word pair differs from the edge pair that it
    counted by more than one count in either width.
+
+Second channel
+--------------
+
+The entries below were met while the bias was given its line switches and drawn again, the second
+channel's macro nerasdm2 was drawn and both macros got their supply stripes, on 2026-12-21. Figures
+on the schematic come from ``signoff sim signoff/nerasdm.toml BENCH --schematic`` at the corner
+named, and those of the drawing from signoff on the block alone.
+
+Bias current 1% low behind the line switches
+   With a pfet_01v8 switch in each line, its gate at VSS, the output current fell from 0.5319 to
+   0.5265 uA at tt (startup bench), 0.4338 to 0.4286 uA at slow_cold and 0.7119 to 0.7061 uA at
+   fast_hot. A 1 Ohm resistor in place of the switch gave 0.5319 uA again, and a switch of 2 um in
+   place of 0.84 um gave 0.5267 uA, so the loss is the headroom that the switch's threshold takes
+   from the output unit, not its on-resistance. The switch stays at 0.84/1 um, and the rows of the
+   bias's output current keep their bars about the one-channel values, which the new figures meet.
+
+Metal3 too close to the MIM plates
+   The first drawing of the changed bias failed capm.2b_a (metal3 at least 1.2 um from a bottom
+   plate) and capm.11 (1.34 um from capm) where the IBCMP1 riser, its run under the channel 1 delay
+   capacitor, the detector's via stack and the IBOTA1 vias passed the capacitors. The riser moved to
+   x 26, the capacitor rose to y 2.5, the stacks moved and the output tracks were reordered. Nets
+   that cross under the capacitor now do so on metal1. The top cells keep their metal3 in the gap at
+   least 1.4 um from the bias's plates, which reach 0.34 um from its right edge.
+
+Floating delay capacitor
+   The link to the channel 1 delay capacitor's top plate stopped 0.1 um short of the plate's metal4,
+   because the cell's bounds include the bottom plate's strip. LVS found the capacitor floating and
+   sense, delay1 and delay2 unmatched, and DRC flagged met4.2. The link now runs 14 um into the plate.
+
+Pins past the top edge
+   The reference trunks of nerasdm2 and the VCM wire of nerasdm were drawn as wires from the edge,
+   and a wire runs half its width past its end points. The LEF's VREFN, VREFP and VCM pins reached
+   y 153.86, and nerasdm measured 32,507 um2 instead of 32,469 um2. Wires that start on an edge are
+   now painted as boxes that end on it.
+
+Antenna diodes with no room beside the pins
+   The bias's PD1 and PD2 ports leave its bottom edge, and the pins are on the macro's bottom edge
+   below them, so nothing fitted beside them with the bias at the bottom. Both tops now place the bias
+   3 um up, with the diodes (and nerasdm's tie of PD2 to the VDD stripe) in the channel below it, and
+   the lines jog down 3 um in the gaps to the cores' ports.
+
+Planted faults that no longer applied
+   pin_labels_exchanged, core_bias_shared and startup_ignores_pd patch the top's and the bias's
+   scripts, which were written again, and ``patch`` refused them. Each was written again against the
+   new script with the same slip, and core_bias_shared now takes the Schmitt trigger's line from the
+   IBOTA jog in the gap, because the two lines no longer cross.
+
+Pairs scattered by the time step
+   At the benches' 50 ns step, the decoded pairs of nerasdm2 scattered by up to 0.15% FS, close to
+   the 0.2% FS of the crosstalk, pulling and mode-change rows. At 20 ns the scatter is 0.03% FS and at
+   10 ns about 0.001% FS, so the modes and pulling benches run at 20 ns. The 50 ns step also reads
+   the period at tt about 0.5% short (19.76 us against 19.86 us at 20 and 10 ns, the nerasdm2
+   convert deck on the schematic run by hand at each step), which the one-channel benches and the
+   nerasdm2 convert bench share. The period rows keep the 50 ns step that they were centred with.
+
+Runs outside signoff that differed
+   A deck run by hand in a copy of a run folder gave other edges than signoff's run, until signoff's
+   ``.spiceinit`` (``ngbehavior=hsa``, ``numdgt=10``) was copied in with it.
+
+Period lost between two transients
+   A control vector does not survive into the next run's plot in ngspice, so the pulling deck lost
+   the period that its first run measured. It now keeps it in a ``set`` variable.
+
+Offset of two channels in one row
+   signoff refuses a statistic when a sample prints more than one value, so the offset of nerasdm2
+   has a row for each channel.
+
+CI at 44 minutes
+   The first CI run with nerasdm2 took 44 min 25 s against a budget of 45. The one-channel macro ran
+   beside nerasdm2 through both 545 us runs of the modes bench at a 20 ns step, for the current of a
+   channel held in PD, and the planted line-switch fault reran that bench at tt and then at fast_hot,
+   9 to 10 minutes each. That current now comes from a bench of its own, nerasdm2_idle, 110 us a
+   channel (90 s at tt), the modes bench runs without the one-channel macro (4 min 39 s at tt against
+   8 to 9), and the nerasdm2 benches are listed first, the longest at the top, so that they start first.
+   The row holds the current within 0.2 uA either way, since a channel in PD may also draw a little
+   less than the one-channel macro's idle second channel. The CI run after the change took 27 min 26 s.

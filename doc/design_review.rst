@@ -9,7 +9,8 @@ decoder, the measurements and the benches, and added cases 16 to 22. A review of
 the drawn core, made on the extracted netlist, added cases 23 to 27, and a review of the counting logic,
 the model and their benches added cases 28 to 31. A review of that landing, and a review of the plan
 for drawing the whole macro, added cases 32 to 37, and a review of the plan for the counting logic's
-power added cases 38 to 42. Figures in the failing
+power added cases 38 to 42. A review of the plan for a second channel added cases 43 and 44, and a review of
+the whole drawn macro added cases 45 to 47. Figures in the failing
 cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
@@ -365,3 +366,48 @@ cases are the reviews' own calculations or runs, and the covering runs are named
        log holds the hold paths into the capture register with the whole clock path through both
        gates.
      - flow_hold_slack; the flow bench's clock check
+   * - 43
+     - A channel held in PD in nerasdm2 draws its full current. With PD2 high and PD1 low the bias runs,
+       the second channel's lines keep 0.5 uA flowing into core 2, and the OTA's power-down tie makes
+       its output stage mirror the sink whenever its bias input carries current, about 5.8 uA more at tt
+       and 8 uA at fast_hot, against a row of 0.2 uA.
+     - serious
+     - Each channel's two bias lines pass a 1 um PMOS switch that its PD opens, an NMOS clamp holds
+       its OTA's bias input low in PD, and its EN rises one ready delay (a copy of the bias's own) after
+       its lines close. With one channel in PD, nerasdm2 draws -0.0006 to 0.0176 uA more than nerasdm.
+     - nerasdm2_idle_current at tt and fast_hot; nerasdm2_wake_up and nerasdm2_handover_wake; the
+       planted fault line2_gated_by_pd
+   * - 44
+     - The run meant to show pulling or locking between the channels could not show it. Channels
+       released by the same edge with mirrored netlists run in lockstep from the first edge, and a
+       period difference left by extraction (under 0.1%) beats over more than 20 ms, against a run of
+       0.3 ms.
+     - serious
+     - The pulling bench releases channel 2 a quarter and a half period after channel 1, at 0 and at
+       +0.4b, prints the phase difference at the start and end of the run, and each channel's decoded
+       shift from the one-channel macro simulated beside it. The phase moves by 0.0 to 8.2 degrees
+       over a run, and each channel decodes within 0.079% FS of the one-channel macro.
+     - nerasdm2_pulling at every corner
+   * - 45
+     - The comment on the Schmitt trigger's divider said that LVS merges each string and never compares
+       resistor bodies. signoff's LVS compares a merged string's total length within 1%.
+     - minor
+     - The comment says so, and the schematic lists exactly the drawn rows.
+     - lvs of nerasdm_core; the planted fault short_rb_string
+   * - 46
+     - nerasdm could not be powered where a user places it. VDD and VSS were 0.6 um metal3 stubs at one
+       corner of the bottom edge, under the LEF's metal4 obstruction, and the bias took them over 0.4 um
+       wires about 200 um long. In a small sky130hd floorplan with the platform's stock power grid,
+       pdngen found both pins 99.1% blocked on metal4, and check_power_grid found VDD and VSS of the
+       macro unconnected.
+     - serious
+     - VDD and VSS of nerasdm and nerasdm2 are metal4 stripes 1.6 um wide over the macro's height, with
+       no metal5 in the macro, and 1 um wires feed the cores from metal2 bars joined to the stripes. The
+       placement bench places each LEF under the stock grid and counts the supply nets left open.
+     - placement_supply (0 open nets for nerasdm and nerasdm2)
+   * - 47
+     - The wake-up figure is timed to the rising edge of the first settled high pulse, so the first
+       whole settled pair ends about one period later, which the results did not say.
+     - minor
+     - The README's and the datasheet's wake-up rows say it.
+     - wake_up, nerasdm2_wake_up

@@ -6,12 +6,13 @@ input and a fed-back reference of plus or minus b, and a Schmitt trigger closes 
 transmission-gate driver. The loop oscillates by itself with a 20 us period at zero input, and the input sets the
 duty cycle of OUT. No clock reaches the analog part. A counter in the digital domain quantizes the high and low
 widths, and each pulse pair decodes to one input value. The macro is drawn whole, 211.44 by 153.56 um with its
-bias and pins, and you place it from the GDS and LEF that `make layout` writes.
+bias and pins, and you place it from the GDS and LEF that `make layout` writes. A second macro, nerasdm2, puts
+two such channels on one bias and one set of references.
 
 ```
                  +------------------------- nerasdm ---------------------------+
                  |                                                             |
-  PD ------------+--> bias (beta multiplier, start-up) --RDY--+                |
+  PD ------------+--> bias (beta multiplier, start-up) --EN---+                |
                  |          | IBOTA            | IBCMP        | EN (all blocks)|
                  |          v                  v              v                |
   VIN --Rin--sw--+--> integrator (OTA, C) --Y--> Schmitt trigger --C--> driver-+--> OUT
@@ -32,63 +33,58 @@ The full datasheet, with every row at each corner on the schematic, the extracte
 the counting logic, the model's parameters and the main curves, is [doc/datasheet.rst](doc/datasheet.rst).
 
 The whole macro is drawn (bias, core and top cell with its pins and LEF) and extracted. Every row is signed off on
-the whole extracted macro in the run `signoff run signoff/nerasdm.toml` of `make signoff` (the sign-off step of `make test`) on 2026-12-21,
-which ended SIGNOFF PASS with its four planted faults caught. The drawn bias, core and macro each ended
-SIGNOFF PASS in their own configurations in the same `make signoff`. The counting logic was given clock gates
-after that run, with nothing analog changed. Its rows (logic_bench, logic_reset and the flow rows, flow_power and
-flow_netlist_bench among them) come from the logic and reset benches and `make flow` on the gated logic, of
-2026-12-21 on this tree. The CI run of the gated logic in a fresh clone gave the same figures for these rows, and
-SIGNOFF PASS in all four configurations with every planted fault caught. signoff's own tables mark the macro's figures
-"on the schematic", because the benches' kit cells (the PD buffer and the load inverter) are simulated from
-their schematics. The schematic columns come from `make schematic` of the same day (`signoff sim
-signoff/nerasdm.toml ... --schematic --corner tt,slow_cold,fast_hot`): the same transistors without any layout.
-That run ends with an error status, because it judges period_typical at every corner that it is given, although
-the limit binds at tt alone. The typical corner is tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high
-resistors and capacitors, and fast_hot is ff, 1.98 V, 85 C with low ones.
+the whole extracted macro in the run `signoff run signoff/nerasdm.toml` of `make test`, in the CI run of this tree
+(`.ci/run` in a fresh clone with an empty home folder, 2026-12-21, 27 min 26 s on 8 cores), which ended SIGNOFF
+PASS with its six planted faults caught. The drawn bias, core and both macros each ended SIGNOFF PASS in their own
+configurations in the same run. signoff's own tables mark the macro's figures "on the schematic", because the
+benches' kit cells (the PD buffer and the load inverter) are simulated from their schematics. The schematic columns
+come from `make schematic` of the same day on this tree (`signoff sim signoff/nerasdm.toml ... --schematic --corner
+tt,slow_cold,fast_hot`): the same transistors without any layout. That run ends with an error status, because it
+judges period_typical at every corner that it is given, although the limit binds at tt alone. The typical corner is
+tt, 1.8 V, 27 C. slow_cold is ss, 1.62 V, 0 C with high resistors and capacitors, and fast_hot is ff, 1.98 V, 85 C
+with low ones.
 
 | Row | Limit | Schematic tt | slow_cold | fast_hot | Extracted tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|---|---|
-| period_typical, period at zero input | 19 to 21 us, tt | 19.76 us | | | 20.05 us | | | met |
-| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | -0.135% | -0.160% | 0.124% | 0.176% | -0.158% | 0.186% | met |
-| wake_up, PD release to the first settled high pulse, worst case | at most 50 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.6 us | 10.1 us | met |
-| wake_up_fast (stretch) | at most 25 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.6 us | 10.1 us | met |
-| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.035% | 0.044% | 0.079% | 0.018% | 0.0045% | 0.022% | met |
-| active_current, VDD at zero input | at most 20 uA, tt | 9.91 uA | | | 9.93 uA | | | met |
-| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 52.1 nA | 58.1 nA | 52.3 nA | 54.4 nA | 69.2 nA | 55.1 nA | met |
-| the same, 180 to 200 us after PD (no row) | | 6.3 nA | 6.8 nA | 6.8 nA | 6.6 nA | 7.2 nA | 7.2 nA | |
-| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.88 to 0.89% | -0.92 to 0.87% | -0.80 to 0.86% | -0.93 to 0.82% | -0.99 to 0.80% | -0.89 to 0.82% | met |
-| integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.5 deg | 84.8 deg | 73.6 deg | 73.2 deg | 78.9 deg | 67.1 deg | met |
-| bias_startup, reference current within 5% | at most 10 us | 1.97 us | 1.84 us | 1.46 us | 2.17 us | 2.33 us | 1.61 us | met |
-| model_period, model less transistors at zero input | within 2% | 0.64% | 0.57% | 0.51% | 0.22% | 0.18% | 0.34% | met |
-| model_duty, model less transistors at -0.5b, +0.5b | within 1% FS | -0.008, 0.060% | -0.020, 0.059% | 0.004, 0.060% | -0.066, 0.044% | -0.020, 0.060% | -0.059, 0.057% | met |
-| sndr (stretch), on the model | at least 44 dB | 58.0 dB | 58.5 dB | 56.8 dB | 58.4 dB | 58.0 dB | 56.9 dB | met |
-| comparator_delay_down and _up, the project's own | at most 120 ns, tt | | | | 97.1, 78.1 ns | | | met |
-| logic_bench, failures of the self-checking bench | 0 | | | | 0 | | | met |
-| logic_reset, unknown outputs of the reset test | 0 | | | | 0 | | | met |
-| flow_violations, routing DRC and antenna | 0 | | | | 0 | | | met |
-| flow_setup_slack, worst of slow and fast with 5% derate | at least 0 | | | | 4.341 ns | | | met |
-| flow_hold_slack, the same | at least 0 | | | | 0.119 ns | | | met |
-| flow_power, the logic at 20 MHz with the logic bench's activity, the project's own | at most 16 uW, tt | | | | 15.47 uW | | | met |
-| flow_netlist_bench, logic bench failures on the routed netlist, the project's own | 0 | | | | 0 | | | met |
-| bias_startup, the drawn bias alone | at most 10 us | | | | 2.18 us | 2.32 us | 1.61 us | met |
-| bias_current_tt, _slow_cold, _fast_hot, the project's own | within 5% of 0.532, 0.434, 0.712 uA | | | | 0.532 uA | 0.434 uA | 0.712 uA | met |
-| core_conversion_error, the drawn core with the bias's schematic | within 2% FS | | | | 0.171% | -0.157% | 0.182% | met |
-| macro_conversion_error, the drawn macro alone | within 2% FS | | | | 0.172% | -0.158% | 0.184% | met |
-| nerasdm.area_um2, goal | at most 35,000 um2 | | | | 32,469 um2 | | | met |
+| period_typical, period at zero input | 19 to 21 us, tt | 19.77 us |  |  | 20.06 us |  |  | met |
+| conversion_error, worst of -0.5b, 0, +0.5b | within 2% FS | 0.195% | -0.157% | 0.140% | 0.176% | -0.151% | 0.176% | met |
+| wake_up, PD release to the rising edge of the first settled high pulse, worst case (the first whole settled pair ends about one period later) | at most 50 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.7 us | 10.1 us | met |
+| wake_up_fast (stretch) | at most 25 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.7 us | 10.1 us | met |
+| duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.046% | 0.046% | 0.037% | 0.0103% | 0.0037% | 0.0310% | met |
+| active_current, VDD at zero input | at most 20 uA, tt | 9.82 uA |  |  | 9.83 uA |  |  | met |
+| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 44.0 nA | 54.0 nA | 42.9 nA | 45.3 nA | 62.6 nA | 44.5 nA | met |
+| the same, 180 to 200 us after PD (no row) | | 5.3 nA | 6.0 nA | 5.6 nA | 5.5 nA | 6.3 nA | 5.8 nA | |
+| duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.55 to 0.49% | -0.60 to 0.48% | -0.54 to 0.51% | -0.59 to 0.69% | -0.65 to 0.67% | -0.56 to 0.70% | met |
+| integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.7 deg | 84.8 deg | 73.9 deg | 73.4 deg | 78.9 deg | 67.4 deg | met |
+| bias_startup, reference current within 5% | at most 10 us | 1.99 us | 1.86 us | 1.49 us | 2.17 us | 2.25 us | 1.63 us | met |
+| model_period, model less transistors at zero input | within 2% | 0.60% | 0.47% | 0.78% | 0.26% | 0.21% | 0.35% | met |
+| model_duty, model less transistors at -0.5b, +0.5b | within 1% FS | -0.090, 0.053% | 0.005, 0.054% | -0.015, 0.056% | -0.064, 0.064% | -0.032, 0.050% | -0.046, 0.059% | met |
+| sndr (stretch), on the model | at least 44 dB | 58.4 dB | 58.9 dB | 57.4 dB | 57.3 dB | 58.7 dB | 56.7 dB | met |
+| comparator_delay_down and _up, the project's own | at most 120 ns, tt |  |  |  | 97.7, 78.6 ns |  |  | met |
+| logic_bench, failures of the self-checking bench | 0 |  |  |  | 0 |  |  | met |
+| logic_reset, unknown outputs of the reset test | 0 |  |  |  | 0 |  |  | met |
+| flow_violations, routing DRC and antenna | 0 |  |  |  | 0 |  |  | met |
+| flow_setup_slack, worst of slow and fast with 5% derate | at least 0 |  |  |  | 4.341 ns |  |  | met |
+| flow_hold_slack, the same | at least 0 |  |  |  | 0.119 ns |  |  | met |
+| flow_power, the logic at 20 MHz with the logic bench's activity, the project's own | at most 16 uW, tt |  |  |  | 15.47 uW |  |  | met |
+| flow_netlist_bench, logic bench failures on the routed netlist, the project's own | 0 |  |  |  | 0 |  |  | met |
+| placement_supply, supply nets left open under the stock power grid, nerasdm and nerasdm2, the project's own | 0 |  |  |  | 0 |  |  | met |
+| bias_startup, the drawn bias alone | at most 10 us |  |  |  | 2.18 us | 2.25 us | 1.63 us | met |
+| bias_current_tt, _slow_cold, _fast_hot, the project's own | within 5% of 0.532, 0.434, 0.712 uA |  |  |  | 0.527 uA | 0.429 uA | 0.706 uA | met |
+| core_conversion_error, the drawn core with the bias's schematic | within 2% FS |  |  |  | 0.171% | -0.167% | 0.186% | met |
+| macro_conversion_error, the drawn macro alone | within 2% FS |  |  |  | 0.158% | -0.158% | 0.156% | met |
+| nerasdm.area_um2, goal | at most 35,000 um2 |  |  |  | 32,469 um2 |  |  | met |
 
 The offset at slow_cold and fast_hot comes from `make offset-corners`, and CI runs the offset bench at tt alone.
-The model rows in the schematic columns fit the model to the schematic blocks and compare it with the schematic
-macro. The bench's maximum step was halved to 50 ns after that signoff run, whose 100 ns step moved the SNDR by
-1.04 dB at tt (a design note gives the case), so the SNDR figures come from the sndr bench alone at 50 ns
-(`signoff sim signoff/nerasdm.toml sndr --corner ...`, with and without `--schematic`). The CI run of this tree in
-a fresh clone gave the same three extracted-fit figures, and every other figure of the extracted columns
-unchanged. The logic and flow rows run once, and signoff files them under tt. The comparator delays bind at tt, and
-`make schematic` does not run the hysteresis bench. The window current at slow_cold rose from 55 to 69 nA when the
-bias mirror's decoupling capacitor was added, while the settled figure stayed near 7 nA. The macro's power-down
-current settles to about an eighth of the row's window figure.
+The offset figures moved from those before the bias got its line switches (-0.99 to 0.80% FS at slow_cold then),
+since each seed's mismatch draws now fall on a bias with more devices. The model rows in the schematic columns fit the model to the
+schematic blocks and compare it with the schematic macro. The logic and flow rows run once, and signoff files them
+under tt. The comparator delays bind at tt, and `make schematic` does not run the hysteresis bench. The macro's
+power-down current settles to about an eighth of the row's window figure.
 
 `signoff/pending` lists what is not met or not built, and `make test` prints it at the end. It is empty: every
-row of the specification is built and met on the whole extracted macro.
+row of the specification is built and met on the whole extracted macro, and every row of nerasdm2 below on the
+whole extracted nerasdm2.
 
 ## Layout
 
@@ -104,26 +100,35 @@ Nothing is routed by search, and no track is assigned by a rule.
 
 | Cell | Script | Size | Drawn as |
 |---|---|---|---|
-| nerasdm_bias | `layout/nerasdm_bias.tcl` | 44.4 x 73.7 um | the ratio device as eight 8/2 units around the diode unit in a 3 by 3 array, the PMOS mirror, its diode and the four outputs as 8/2 units in one row with end dummies, the 258 kOhm resistor in eight segments of 32.14 um with end dummies, the RDY delay and mirror decoupling MIM capacitors beside them |
+| nerasdm_bias | `layout/nerasdm_bias.tcl` | 44.4 x 77.8 um | the ratio device as eight 8/2 units around the diode unit in a 3 by 3 array, the PMOS mirror, its diode and the four outputs as 8/2 units in one row with end dummies, the 258 kOhm resistor in eight segments of 32.14 um with end dummies, the mirror decoupling and the two ready delay MIM capacitors beside them, a band of 1 um logic along the bottom (channel 2's ready delay, the shared logic, channel 1's ready delay), the line switches and clamps over the PMOS row, and its VDD and VSS on metal4 stripes along its left edge |
 | nerasdm_integrator | `layout/nerasdm_integrator.tcl` | 148.54 x 99.56 um | the input pair as four 8/3 units a side in two facing rows (ABBA over BAAB) with X and VCM in the channel between them, loads and output PMOS in one row around their common centroid, Rin and Rf as 17 segments of 58.2 um interleaved segment by segment with end dummies, Rz in three segments, Cc and the eight 24 um capacitor units |
 | nerasdm_schmitt | `layout/nerasdm_schmitt.tcl` | 70 x 48 um | Rb Ra Rb as rows across the block with end dummies, the pair and its loads mirrored about the block's axis, each inner net under 5 fF of wiring |
 | nerasdm_driver | `layout/nerasdm_driver.tcl` | 56.1 x 20.4 um | the gate chain in one row, the reference and park switches at its Z end |
 | nerasdm_core | `layout/nerasdm_core.tcl` | 153.04 x 153.56 um | the three blocks over one channel of six written metal2 tracks, metal3 drops to the blocks |
-| nerasdm | `layout/nerasdm.tcl` | 211.44 x 153.56 um | bias and core, RDY and the bias lines across the gap, the PD pin's antenna diode, every port on a boundary pin, the LEF |
+| nerasdm | `layout/nerasdm.tcl` | 211.44 x 153.56 um | bias 3 um up over the PD pin, its antenna diode and the tie of PD2 to VDD, core beside it, EN and the bias lines across the gap, the supply stripes over the whole height with 1 um feeds to the core, every port on a boundary pin, the LEF |
+| nerasdm2 | `layout/nerasdm2.tcl` | 357.48 x 153.56 um | two cores mirrored about the bias's column, described below |
 
 | Pin | Layer | Edge | Place (um from the lower left corner) |
 |---|---|---|---|
-| PD | metal2 | left | y 13.85 to 14.35, with the kit's antenna diode beside it |
-| VCM | metal2 | left | y 78.95 to 79.45 |
+| VSS | metal4 | whole height | x 7.20 to 8.80 |
+| VDD | metal4 | whole height | x 9.40 to 11.00 |
+| PD | metal2 | bottom | x 20.75 to 21.25, with the kit's antenna diode beside it |
+| VCM | metal2 | left | y 140.75 to 141.25 |
 | VIN | metal2 | left | y 151.58 to 152.18 |
 | VREFP | metal3 | bottom | x 140.30 to 140.90 |
 | VREFN | metal3 | bottom | x 143.50 to 144.10 |
 | OUT | metal2 | bottom | x 190.33 to 190.93 |
-| VSS | metal3 | bottom | x 198.10 to 198.70 |
-| VDD | metal3 | bottom | x 200.10 to 200.70 |
 
 Magic writes the LEF with `lef write -hide`, so it holds the pins and one obstruction a layer from local
-interconnect to metal4 over the rest. Its size is set to the whole drawing, resistor implant included.
+interconnect to metal4 over the rest. Its size is set to the whole drawing, resistor implant included. VDD and VSS
+are metal4 stripes 1.6 um wide over the macro's whole height, clear of the metal4 that the drawing uses, and the
+macro has no metal5, so the power grid of the sky130hd platform, whose macro grid joins metal4 to metal5 straps,
+reaches them where you place the macro. The stripes join the bias's own metal3 rails through via3, and metal2 bars
+above the bias feed the core over 1 um wires down the gap. The placement bench (`benches/placement/run.sh nerasdm
+nerasdm2`) places each macro's LEF in a small sky130hd floorplan, sources the platform's stock `pdn.tcl`, runs
+pdngen and then check_power_grid on VDD and on VSS, and prints the number of supply nets left open, which the row
+placement_supply holds at 0. The first drawing had VDD and VSS as 0.6 um metal3 stubs under the metal4
+obstruction, and there pdngen found both pins 99.1% blocked and check_power_grid both nets open.
 
 Resistor strings are drawn segment by segment, and each schematic lists exactly the drawn segments. signoff's LVS
 merges a string and compares its length within 1%, and the extracted netlist holds every segment. Each MIM unit's
@@ -135,19 +140,119 @@ carry 4.6, 4.8, 3.2 and 3.7 fF, which puts the comparator and driver delays at 9
 `$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm.gds doc/nerasdm_layout.png 700` and is committed with that
 generator.
 
+## Two channels: nerasdm2
+
+nerasdm2 converts two channels with one bias and one set of references. Its two cores are the core of nerasdm,
+drawn once and placed twice, mirrored about a column that holds the bias. The bias runs while either channel runs.
+Each channel's two bias lines pass a 1 um PMOS switch that its own PD opens, and an NMOS clamp holds its OTA's bias
+input low in PD. A channel with PD high therefore draws leakage only, although the bias runs for the other one.
+Each channel's enable rises one ready delay (a copy of the bias's own) after its lines close, so its OTA has
+settled before its integrator short opens, whether the bias was already running or not. The same bias serves
+nerasdm, with its second channel held in PD.
+
+```
+                 +---------------------------- nerasdm2 ------------------------------+
+  PD1 -----------+--+                                                                 |
+  PD2 -----------+--+--> bias: runs on PD1 and PD2, lines and EN of each channel      |
+                 |        | IBOTA1, IBCMP1, EN1              | IBOTA2, IBCMP2, EN2    |
+                 |        v                                  v                        |
+  VIN1 ----------+--> core 1 ------------------------------------------------------> OUT1
+  VIN2 ----------+--> core 2 ------------------------------------------------------> OUT2
+  VCM, VREFP, ---+--> both cores, by paths of equal length                            |
+  VREFN          +--------------------------------------------------------------------+
+```
+
+| Pin | Direction | Notes |
+|---|---|---|
+| VDD, VSS | supply | metal4 stripes over the macro's height, as in nerasdm |
+| VIN1, VIN2 | analog in | each channel's input, VCM - 0.3 V to VCM + 0.3 V |
+| VCM, VREFP, VREFN | reference in | shared, each drawing both channels' current |
+| PD1, PD2 | digital in | each channel's power-down, with the kit's antenna diode; the bias stops when both are high |
+| OUT1, OUT2 | digital out | each channel's output, as nerasdm's OUT |
+
+Each figure below is the worst of the two channels. The rows are the project's own, in `signoff/nerasdm.toml`
+beside the specification's, with the specification's limits wherever it names one. They come from the whole
+extracted nerasdm2 in the CI run of this tree (`.ci/run` in a fresh clone, 2026-12-21, 27 min 26 s on 8 cores),
+except the offset at slow_cold and fast_hot, which comes from `make offset-corners` of the same day.
+
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| nerasdm2_period_typical, period at zero input, both at 0 | 19 to 21 us, tt | 20.06 to 20.12 us |  |  | met |
+| nerasdm2_conversion_error, (-0.5b, +0.5b), (0, 0), (+0.5b, -0.5b) | within 2% FS | 0.166% | -0.159% | 0.186% | met |
+| nerasdm2_wake_up, each alone, both, channel 2 beside a running channel 1, at -0.5b | at most 50 us | 13.2 us | 17.7 us | 10.2 us | met |
+| nerasdm2_handover_wake, PD1 rising 10 ns after and before PD2 falls | at most 50 us | 12.8 us | 15.9 us | 10.2 us | met |
+| nerasdm2_duty_linearity, channel 1 over nine inputs, channel 2 at +0.3b | at most 0.5% FS | 0.020% | 0.014% | 0.038% | met |
+| nerasdm2_active_current, both channels at zero input | at most 20 uA, tt | 19.10 uA |  |  | met |
+| nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both | at most 200 nA | 88.6 nA | 132.9 nA | 89.0 nA | met |
+| nerasdm2_duty_offset_1 and _2, mean and 3 sigma of 30 samples | within 2% FS | -0.85 to 0.92% | -0.92 to 0.92% | -0.82 to 0.92% | met |
+| nerasdm2_crosstalk, shift when the other steps -0.5b to +0.5b | within 0.2% FS | 0.074 to 0.075% | 0.080 to 0.081% | 0.079 to 0.080% | met |
+| nerasdm2_pulling, shift from the one-channel macro, released a quarter and a half period apart, at 0 and +0.4b | within 0.2% FS | -0.001 to 0.070% | -0.001 to 0.063% | 0.000 to 0.079% | met |
+| nerasdm2_mode_step, running channel's pairs across the other's release and PD entry | within 0.2% FS | -0.052 to 0.143% | -0.071 to 0.065% | -0.100 to 0.159% | met |
+| nerasdm2_mode_pairs, pairs lost or added through those events | 0 | 0 | 0 | 0 | met |
+| nerasdm2_idle_current, one channel in PD, less the one-channel macro | within 0.2 uA, tt and fast_hot | -0.0006 to 0.0032 uA |  | -0.0005 to 0.0176 uA | met |
+| macro_conversion_error of nerasdm2_macro, both channels | within 2% FS | 0.180% | -0.158% | 0.189% | met |
+| nerasdm2.area_um2, goal | at most 55,000 um2 | 54,895 um2 |  |  | met |
+
+The pulling bench releases channel 2 a quarter and a half period after channel 1, both at 0 and at +0.4b, with the
+one-channel macro beside it at the same input on its own supply and references. The phase between the channels
+moves by 0.0 to 8.2 degrees over a run at the three corners (at tt from 82.5 to 85.7 degrees after a quarter-period
+release at 0, and from 171.6 to 173.4 degrees after a half-period one). Each channel decodes within 0.004% FS of
+the one-channel macro at 0 and within 0.079% FS at +0.4b, where both channels draw their reference current through
+the shared 1 kOhm. The crosstalk and mode-change rows come from one bench (nerasdm2_modes) that runs one channel at
+zero input while the other is released at -0.5b, steps to +0.5b and enters PD, each channel in each role. A
+full-scale step of one channel moves the other's decoded value by 0.074 to 0.081% FS, the pairs of the running
+channel across the other's release and PD entry stay within 0.159% FS of its mean before each event, and no pair is
+lost or added. The idle bench (nerasdm2_idle) runs one channel at zero input with the other in PD, beside the
+one-channel macro on its own supply, each channel in turn, and compares the two VDD currents over two whole
+periods. The difference is -0.0006 to 0.0176 uA at tt and fast_hot. The handover bench raises PD1 10 ns after and
+10 ns before PD2 falls, so that in one order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
+
+nerasdm2 has a configuration of its own, `signoff/nerasdm2_macro.toml` (kind analog), with the drawn macro, its
+LEF, the locked macro row on both channels at every corner and its area as a goal of at most 55,000 um2. In the CI
+run it ended SIGNOFF PASS with an area of 54,895 um2 and macro_conversion_error from -0.158 to 0.189% FS.
+
+![nerasdm2 layout](doc/nerasdm2_layout.png)
+
+The layout is 357.48 by 153.56 um. Core 2 is placed mirrored at the left, the bias sits 3 um up in the middle
+column over its PD pins and their antenna diodes, and core 1 is at the right. Each 3.5 um gap between the bias and
+a core holds that channel's three bias wires, the 1 um supply feeds to the core, and its VCM, VREFP and VREFN
+drops. VCM, VREFP and VREFN leave their pins on the top edge on trunks that end on the column's centre line, and
+every wire from there to either core is drawn twice, mirrored, so the two paths of each net are of equal length.
+VREFP and VREFN reach each core's driver on metal4 along its bottom edge. The picture is made by `$PYTHON_EXE
+layout/plot_layout.py build/layout/nerasdm2.gds doc/nerasdm2_layout.png 700`.
+
+| Pin | Layer | Edge | Place (um from the lower left corner) |
+|---|---|---|---|
+| VSS | metal4 | whole height | x 156.74 to 158.34 |
+| VDD | metal4 | whole height | x 158.94 to 160.54 |
+| VCM | metal4 | top | x 174.44 to 175.04 |
+| VREFN | metal2 | top | x 178.44 to 179.04 |
+| VREFP | metal3 | top | x 182.44 to 183.04 |
+| VIN2 | metal2 | top | x 152.84 to 153.84 |
+| VIN1 | metal2 | top | x 203.64 to 204.64 |
+| PD2 | metal2 | bottom | x 164.73 to 165.23, with the kit's antenna diode beside it |
+| PD1 | metal2 | bottom | x 170.29 to 170.79, with the kit's antenna diode beside it |
+| OUT2 | metal2 | bottom | x 20.51 to 21.11 |
+| OUT1 | metal2 | bottom | x 336.37 to 336.97 |
+
 ## Corner mismatch and crossing runs
 
 Two more runs are make targets that CI does not call. Each was run once on 2026-12-21 on this tree, with the
 whole macro drawn and extracted.
 
-`make offset-corners` runs the offset bench with 30 fixed-seed mismatch samples at slow_cold and fast_hot
-(`signoff sim signoff/nerasdm.toml offset --samples 30 --corner slow_cold,fast_hot`). CI runs the same bench at
-tt alone. The limit of duty_offset is plus and minus 2% FS about zero.
+`make offset-corners` runs the offset benches of nerasdm and nerasdm2 with 30 fixed-seed mismatch samples at
+slow_cold and fast_hot (`signoff sim signoff/nerasdm.toml offset nerasdm2_offset --samples 30 --corner
+slow_cold,fast_hot`). CI runs the same benches at tt alone. The limit of duty_offset is plus and minus 2% FS about
+zero.
 
-| Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
-|---|---|---|---|---|
-| slow_cold | -0.094% FS | 0.897% FS | -0.992% FS | 0.803% FS |
-| fast_hot | -0.033% FS | 0.856% FS | -0.889% FS | 0.823% FS |
+| Macro and channel | Corner | Mean | 3 sigma | Mean less 3 sigma | Mean plus 3 sigma |
+|---|---|---|---|---|---|
+| nerasdm | slow_cold | 0.012% FS | 0.663% FS | -0.651% FS | 0.675% FS |
+| nerasdm | fast_hot | 0.067% FS | 0.629% FS | -0.562% FS | 0.696% FS |
+| nerasdm2, channel 1 | slow_cold | -0.058% FS | 0.865% FS | -0.923% FS | 0.807% FS |
+| nerasdm2, channel 2 | slow_cold | 0.008% FS | 0.914% FS | -0.906% FS | 0.923% FS |
+| nerasdm2, channel 1 | fast_hot | 0.004% FS | 0.824% FS | -0.820% FS | 0.828% FS |
+| nerasdm2, channel 2 | fast_hot | 0.065% FS | 0.858% FS | -0.793% FS | 0.923% FS |
 
 `make crossings` runs the shortest bench of each block at the crossings that the specification's ranges allow
 (`signoff sim signoff/crossings/nerasdm_crossings.toml startup loop ramp hysteresis convert --corner ...`). That
@@ -167,25 +272,25 @@ at all four crossings, which is the one reason that `make crossings` ends with a
 
 | Figure | Bench | slow_cold_high_supply | fast_hot_low_supply | slow_cold_low_passives | fast_hot_high_passives |
 |---|---|---|---|---|---|
-| bias_startup (t_settle_us), at most 10 us | startup | 2.34 us | 1.86 us | 2.06 us | 2.20 us |
-| settling after the supply dip (t_settle_dip_us) | startup | 1.52 us | 1.05 us | 0.91 us | 1.56 us |
-| RDY after PD release (t_rdy_us) | startup | 4.06 us | 2.50 us | 3.83 us | 3.33 us |
-| bias output current (ib_ua) | startup | 0.452 uA | 0.689 uA | 0.584 uA | 0.530 uA |
-| bias current in PD (i_pd_na) | startup | 0.107 nA | 0.366 nA | 0.085 nA | 0.398 nA |
-| integrator_phase_margin (pm_deg), at least 60 deg | loop | 77.6 deg | 69.1 deg | 64.4 deg | 74.5 deg |
-| crossover of that copy (ugf_mhz) | loop | 1.66 MHz | 2.12 MHz | 1.94 MHz | 2.79 MHz |
-| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | 0.36 mV | -0.64 mV | -0.76 mV | 0.34 mV |
+| bias_startup (t_settle_us), at most 10 us | startup | 2.37 us | 1.87 us | 2.18 us | 2.22 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 1.53 us | 1.05 us | 0.90 us | 1.57 us |
+| EN1 after PD release (t_rdy_us) | startup | 4.05 us | 2.49 us | 3.84 us | 3.30 us |
+| bias output current (ib_ua) | startup | 0.447 uA | 0.683 uA | 0.577 uA | 0.526 uA |
+| bias current in PD (i_pd_na) | startup | 0.068 nA | 0.294 nA | 0.042 nA | 0.334 nA |
+| integrator_phase_margin (pm_deg), at least 60 deg | loop | 77.9 deg | 69.2 deg | 64.4 deg | 75.9 deg |
+| crossover of that copy (ugf_mhz) | loop | 1.62 MHz | 2.09 MHz | 1.90 MHz | 2.72 MHz |
+| Y less VCM at the operating point, worst copy (y_dc_mv) | loop | 0.37 mV | -0.64 mV | -0.76 mV | 0.35 mV |
 | effective R C (kappa_us) | ramp | 11.74 us | 7.75 us | 6.96 us | 13.11 us |
-| integrator supply (i_int_ua) | ramp | 4.34 uA | 6.74 uA | 5.11 uA | 5.45 uA |
-| kick of X at release (x_low_mv) | ramp | 0.5 mV | 3.5 mV | -23.4 mV | -3.4 mV |
+| integrator supply (i_int_ua) | ramp | 4.29 uA | 6.67 uA | 5.04 uA | 5.40 uA |
+| kick of X at release (x_low_mv) | ramp | -0.3 mV | 2.7 mV | -24.2 mV | -4.0 mV |
 | hysteresis (delta_mv) | hysteresis | 304.4 mV | 302.9 mV | 302.9 mV | 304.6 mV |
-| comparator and driver delays (td_dn_ns, td_up_ns), at most 120 ns at tt | hysteresis | 106, 82 ns | 87, 69 ns | 92, 88 ns | 110, 73 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.6, 2.0 ns | 3.0, 2.4 ns | 4.3, 3.4 ns | 2.0, 1.6 ns |
+| comparator and driver delays (td_dn_ns, td_up_ns), at most 120 ns at tt | hysteresis | 107, 82 ns | 88, 69 ns | 93, 89 ns | 109, 73 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.5, 2.0 ns | 3.0, 2.4 ns | 4.3, 3.4 ns | 1.6, 1.6 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.21, 1.33 kOhm | 1.08, 1.41 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
-| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.62 uA | 2.44 uA | 1.98 uA | 1.98 uA |
+| Schmitt trigger and driver supply (i_vdd_ua) | hysteresis | 1.61 uA | 2.42 uA | 1.96 uA | 1.97 uA |
 | current in PD (i_pd_na) | hysteresis | 0.81 nA | 1.06 nA | 0.80 nA | 1.01 nA |
-| period at zero input (period_us), period_typical binds at tt only | convert | 24.45 us | 16.18 us | 14.63 us | 27.25 us |
-| conversion_error (err_pct_fs), lowest and highest of -0.5b, 0, +0.5b, within 2% FS | convert | -0.131, 0.144% FS | -0.125, 0.182% FS | -0.250, 0.177% FS | -0.078, 0.128% FS |
+| period at zero input (period_us), period_typical binds at tt only | convert | 24.46 us | 16.15 us | 14.62 us | 27.24 us |
+| conversion_error (err_pct_fs), lowest and highest of -0.5b, 0, +0.5b, within 2% FS | convert | -0.110, 0.149% FS | -0.138, 0.188% FS | -0.247, 0.192% FS | -0.078, 0.128% FS |
 | settled pairs (pairs_minus, pairs_zero, pairs_plus) | convert | 3, 4, 3 | 6, 6, 5 | 7, 7, 6 | 4, 3, 3 |
 
 ## Using it
@@ -197,23 +302,26 @@ SIGNOFF OPEN has met everything except the items of `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make layout` | Draws the bias, the core's three blocks, the core and the whole macro into `build/layout/*.gds`, and writes `build/layout/nerasdm.lef` |
+| `make layout` | Draws the bias, the core's three blocks, the core and both macros into `build/layout/*.gds`, and writes `build/layout/nerasdm.lef` and `nerasdm2.lef` |
 | `make osdi` | Compiles the Verilog-A model into `build/model/nerasdm.osdi` |
 | `make cosim` | Compiles `nerasdm_tdc` and the convert bench's word readers for d_cosim into `build/cosim` |
 | `make flow` | Takes the counting logic through the stock OpenROAD flow in `build/flow`, runs the logic bench on the routed netlist, and prints its violations, slack and power at tt |
 | `make run` | Installs the Python packages, then simulates the whole converter at tt and prints the period, the duty cycle and the decoded input at -0.5b, 0 and +0.5b |
 | `make test` | Installs the Python packages, runs the Python tests, draws the macro, builds the model and the readers, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
-| `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis, model, model_figures, sndr, logic, reset) |
+| `make BENCH CORNER=slow_cold` | Runs one bench at one corner (BENCH is one of convert, wake, linearity, active, powerdown, offset, loop, startup, ramp, hysteresis, model, model_figures, sndr, logic, reset, or a nerasdm2 bench such as nerasdm2_modes) |
+| `make nerasdm2 CORNER=tt` | Runs every nerasdm2 bench at one corner |
 | `make offset-corners`, `make crossings` | The runs of the section below |
 | `make schematic`, `make currents`, `make model-figures` | The datasheet's schematic columns, its active current at slow_cold and fast_hot, and its model columns |
 | `make plots` | Draws the datasheet's curves from the run folders of `make test` and `make currents` |
 
 CI runs `.ci/run`, which installs what it uses, then calls `make run` on its clean checkout, as a new user would,
-and then `make test`. Four configurations are signed off. `signoff/nerasdm.toml` (kind models) holds every row
-of the macro on the whole extracted macro. `signoff/nerasdm_bias.toml`, `signoff/nerasdm_core.toml` and
-`signoff/nerasdm_macro.toml` (kind analog) hold the drawn bias, core and macro, each with its DRC, LVS, rows of
-its own and a planted fault, and the macro's with its LEF and its area goal. `make test` runs the whole macro's
-configuration in the background beside the other three and prints its report when it ends.
+and then `make test`. Five configurations are signed off. `signoff/nerasdm.toml` (kind models) holds every row
+of the macro on the whole extracted macro, and the rows of nerasdm2 on the whole extracted nerasdm2.
+`signoff/nerasdm_bias.toml`, `signoff/nerasdm_core.toml` and `signoff/nerasdm_macro.toml` (kind analog) hold the
+drawn bias, core and macro, each with its DRC, LVS, rows of its own and a planted fault, and the macro's with its
+LEF and its area goal. `signoff/nerasdm2_macro.toml` (kind analog) holds nerasdm2 with its LEF and its area goal.
+`make test` runs the whole macro's configuration in the background beside the other four and prints its report
+when it ends.
 
 ## Ports
 
@@ -232,34 +340,35 @@ Each block is one hand-written SPICE subcircuit in `cells/`, with the reason for
 
 | Block | File | Content |
 |---|---|---|
-| bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm in eight segments, 0.27 uA a branch at tt), start-up injector gated by PD and a current detector, bias-ready output RDY, a decoupling capacitor on the mirror gate, four outputs of twice the branch current of which two are spares for a second channel |
+| bias | `nerasdm_bias.sp` | beta multiplier on res_high_po (258 kOhm in eight segments, 0.27 uA a branch at tt) that runs while PD1 or PD2 is low, start-up injector gated by that PD and a current detector, a decoupling capacitor on the mirror gate, four outputs of twice the branch current, two for each channel through a 1 um PMOS switch that the channel's PD opens, a clamp on each channel's OTA line in its PD, and a ready delay for each channel that releases its EN |
 | OTA | `nerasdm_ota.sp` | two-stage Miller, nfet_01v8 input pair of 96 um2 a side, regular-Vt pfet_01v8 loads of 42 um2 at low gm/Id, output PMOS of six loads' worth of units at six times the load current, 1.8 pF with a 74 kOhm nulling resistor in three segments |
 | integrator | `nerasdm_integrator.sp` | the OTA, Rin = Rf = 0.97 MOhm in 17 segments each, C = 8 x 24 x 24 um MIM, PD switches, Rin switch with an equal always-on dummy in series with Rf, the OTA output brought out as YOTA |
 | Schmitt trigger | `nerasdm_schmitt.sp` | Ra = 2 and Rb = 4 equal 250 kOhm units of four segments each, NMOS pair with diode and cross-coupled loads, output inverter, C forced high in PD |
 | driver | `nerasdm_driver.sp` | break-before-make gates from VREFP and VREFN to Z, Z park gate to VCM, OUT buffer held low in PD |
 | core | `nerasdm_core.sp` | integrator, Schmitt trigger and driver, with YOTA joined to Y |
-| top | `nerasdm.sp` | bias and core, with RDY as the enable of the core and the kit's antenna diode on PD, drawn |
+| top | `nerasdm.sp` | bias and core, with EN1 as the enable of the core, PD2 tied to VDD and the kit's antenna diode on PD, drawn |
+| two-channel top | `nerasdm2.sp` | bias and two cores, channel k on the bias's lines and EN of channel k, VCM and the references shared, the kit's antenna diode on PD1 and PD2, drawn |
 
 The block benches give these figures on the extracted blocks. In each, the bias block is released through its
-PD input and its RDY enables the block, and every block drives its real next stage. They come from
+PD input and its EN1 enables the block, and every block drives its real next stage. They come from
 `signoff sim signoff/nerasdm.toml startup ramp hysteresis --corner tt,slow_cold,fast_hot` of 2026-12-21 on this
-tree.
+tree, run after the bias got its line switches.
 
 | Figure | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| bias output current (ib_ua) | startup | 0.532 uA | 0.434 uA | 0.712 uA |
+| bias output current (ib_ua) | startup | 0.527 uA | 0.429 uA | 0.706 uA |
 | bias current of its own (i_core_ua) | startup | 0.565 uA | 0.458 uA | 0.761 uA |
-| RDY after PD release (t_rdy_us) | startup | 3.27 us | 5.47 us | 2.16 us |
-| settling after the supply dip (t_settle_dip_us) | startup | 1.31 us | 1.53 us | 1.06 us |
-| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 5.12 uA | 4.07 uA | 7.14 uA |
-| effective R C (kappa_us) | ramp | 9.61 us | 11.79 us | 7.73 us |
-| kick of X at release (x_low_mv) | ramp | 1.4 mV | -23.2 mV | -2.1 mV |
+| EN1 after PD release (t_rdy_us) | startup | 3.26 us | 5.48 us | 2.13 us |
+| settling after the supply dip (t_settle_dip_us) | startup | 1.32 us | 1.53 us | 1.06 us |
+| integrator supply while ramping, bias input not counted (i_int_ua) | ramp | 5.06 uA | 4.01 uA | 7.07 uA |
+| effective R C (kappa_us) | ramp | 9.62 us | 11.79 us | 7.73 us |
+| kick of X at release (x_low_mv) | ramp | 0.7 mV | -24.3 mV | -2.8 mV |
 | hysteresis (delta_mv) | hysteresis | 303.7 mV | 304.7 mV | 302.9 mV |
-| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 78, 97 ns | 104, 109 ns | 59, 94 ns |
-| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.8, 2.1 ns | 4.3, 3.4 ns | 2.0, 1.6 ns |
+| delay at the upper and lower threshold (td_up_ns, td_dn_ns) | hysteresis | 79, 98 ns | 104, 110 ns | 59, 94 ns |
+| dead time (dead_dn_ns, dead_up_ns) | hysteresis | 2.8, 2.2 ns | 4.4, 3.4 ns | 2.0, 1.6 ns |
 | VREFP and VREFN gate on-resistance (ron_p_kohm, ron_n_kohm) | hysteresis | 1.15, 1.32 kOhm | 1.52, 1.57 kOhm | 0.92, 1.23 kOhm |
 
-At PD release the bias starts first. RDY rises 2.2 to 5.5 us later (startup bench) and releases the integrator
+At PD release the bias starts first. EN rises 2.1 to 5.5 us later (startup bench) and releases the integrator
 short, Z (to VREFP) and the comparator together. Y then falls from mid-scale with a settled OTA, and the first high
 pulse already has its full width.
 
@@ -472,7 +581,7 @@ build/flow/results/sky130hd/nerasdm_tdc/base/6_final.gds doc/nerasdm_tdc_layout.
 
 ## Faults
 
-`signoff run` plants eight faults in a copy of the project, each a slip a designer could make, redraws the
+`signoff run` plants nine faults in a copy of the project, each a slip a designer could make, redraws the
 layout where the slip touches it, and requires that a check or row then fails.
 
 | Configuration | Patch | Slip | Check or row that catches it |
@@ -482,6 +591,7 @@ layout where the slip touches it, and requires that a check or row then fails.
 | nerasdm | `tests/faults/core_bias_shared.patch` | both of the core's bias inputs fed from the OTA's reference output, in the schematic and the top's drawing | model_period |
 | nerasdm | `tests/faults/overrun_without_move.patch` | overrun taken without the move term | logic_bench |
 | nerasdm | `tests/faults/valid_gate_without_ack.patch` | valid's clock gate opened on move alone, so ack no longer clears valid | logic_bench |
+| nerasdm | `tests/faults/line2_gated_by_pd.patch` | channel 2's line switches and OTA clamp gated by the bias's own PD instead of PD2, in the schematic and the bias's drawing, so channel 2 in PD draws its full current while channel 1 runs | nerasdm2_idle_current |
 | nerasdm_core | `tests/faults/rin_segment_left_out.patch` | one Rin segment shorted out of the drawn interleave | core_conversion_error (LVS sees the shorter string too) |
 | nerasdm_bias | `tests/faults/bias_segment_left_out.patch` | one of the bias resistor's eight segments left out of the drawing, so the current is 14% high | bias_current_tt (LVS sees the shorter string too) |
 | nerasdm_macro | `tests/faults/pin_labels_exchanged.patch` | the VREFP and VREFN pin labels of the top exchanged | LVS |
