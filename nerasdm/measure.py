@@ -1,7 +1,6 @@
 # Bench measurements from OUT waveforms
 
 import argparse
-import bisect
 import dataclasses
 import math
 import os
@@ -325,13 +324,18 @@ def wake(folder, vdd, b):
     print(f"t_wake_us = {1e6 * worst:.4f}")
 
 
+def input_offsets(trace, column, name):
+    """An input source's waveform less VCM's, sample by sample."""
+    for needed in (column, "v(vcm_source)"):
+        if needed not in trace:
+            raise MeasureError(f"{name}: the waveform has no {needed}")
+    return [vin - vcm for vin, vcm in zip(trace[column], trace["v(vcm_source)"])]
+
+
 def linearity_points(folder, vdd, b, name="linearity", source="v(vin_source)", output="v(out)"):
     """The settled duty cycle at each input step, and the least-squares line through them."""
     trace = read_trace(folder / f"{name}.txt")
-    for column in (source, "v(vcm_source)"):
-        if column not in trace:
-            raise MeasureError(f"{name}: the waveform has no {column}")
-    times, inputs = trace["time"], [vin - vcm for vin, vcm in zip(trace[source], trace["v(vcm_source)"])]
+    times, inputs = trace["time"], input_offsets(trace, source, name)
 
     # find the steps from the input waveform
     # Each sample is held against the level of the step so far, not against the sample before it,
@@ -412,28 +416,9 @@ def mean_x(samples):
     return sum(sample.x for sample in samples) / len(samples)
 
 
-def mean_between(times, values, start, stop):
-    """Mean of a piecewise-linear trace from start to stop."""
-    if not times[0] <= start < stop <= times[-1]:
-        raise MeasureError(f"the window {1e6 * start:.3f} to {1e6 * stop:.3f} us lies outside the run")
-
-    def at(time):
-        index = min(max(bisect.bisect_right(times, time), 1), len(times) - 1)
-        share = (time - times[index - 1]) / (times[index] - times[index - 1])
-        return values[index - 1] + share * (values[index] - values[index - 1])
-
-    inside = [(time, value) for time, value in zip(times, values) if start < time < stop]
-    points = [(start, at(start))] + inside + [(stop, at(stop))]
-    area = sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
-    return area / (stop - start)
-
-
 def input_step(trace, channel, b, name):
     """The one time at which a channel's input crosses VCM, rising from -0.5b to +0.5b."""
-    for column in (f"v(vin{channel}_source)", "v(vcm_source)"):
-        if column not in trace:
-            raise MeasureError(f"{name}: the waveform has no {column}")
-    inputs = [vin - vcm for vin, vcm in zip(trace[f"v(vin{channel}_source)"], trace["v(vcm_source)"])]
+    inputs = input_offsets(trace, f"v(vin{channel}_source)", name)
     if abs(inputs[0] + DUTY_SPAN * b) > 0.01 * b or abs(inputs[-1] - DUTY_SPAN * b) > 0.01 * b:
         raise MeasureError(f"{name}: VIN{channel} does not step from -0.5b to +0.5b")
     edges = crossings(trace["time"], inputs, 0.0)
@@ -444,10 +429,7 @@ def input_step(trace, channel, b, name):
 
 def fixed_input(trace, channel, b, name):
     """Check that a channel's input holds one value through the run."""
-    for column in (f"v(vin{channel}_source)", "v(vcm_source)"):
-        if column not in trace:
-            raise MeasureError(f"{name}: the waveform has no {column}")
-    inputs = [vin - vcm for vin, vcm in zip(trace[f"v(vin{channel}_source)"], trace["v(vcm_source)"])]
+    inputs = input_offsets(trace, f"v(vin{channel}_source)", name)
     if max(inputs) - min(inputs) > 0.01 * b:
         raise MeasureError(f"{name}: VIN{channel} moves by {1e3 * (max(inputs) - min(inputs)):.1f} mV, a fixed input expected")
     return inputs[0]

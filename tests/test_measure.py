@@ -548,15 +548,6 @@ def hand_case(name, path):
     write(path, {column: levels(level, toggles, end) for column, (level, toggles) in columns.items()})
 
 
-def test_mean_between_a_ramp_and_a_step():
-    times, values = [0.0, 1.0, 2.0, 2.0 + 1e-9, 4.0], [0.0, 1.0, 1.0, 3.0, 3.0]
-    assert measure.mean_between(times, values, 0.0, 1.0) == pytest.approx(0.5)
-    assert measure.mean_between(times, values, 0.5, 1.5) == pytest.approx(0.875)
-    assert measure.mean_between(times, values, 1.0, 4.0) == pytest.approx(7 / 3, abs=1e-8)
-    with pytest.raises(measure.MeasureError, match="outside the run"):
-        measure.mean_between(times, values, 1.0, 5.0)
-
-
 @pytest.mark.parametrize("time, expected", [(25e-6, 90.0), (35e-6, 270.0), (20e-6, 0.0)])
 def test_phase_is_taken_behind_the_leader(time, expected):
     assert measure.phase_deg([0.0, 20e-6, 40e-6], time) == pytest.approx(expected)
