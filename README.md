@@ -135,8 +135,9 @@ merges a string and compares its length within 1%, and the extracted netlist hol
 top plate is contacted along one edge only, so that Magic no longer counts metal4 over the bottom plate: the
 extraction adds 40 fF between X and Y and 4.4 fF across the Miller capacitor, where the first drawing had 437 and
 82 fF. The period is centred on this one netlist. The Schmitt trigger's inner nets (left, right, decide and turn)
-carry 4.6, 4.8, 3.2 and 3.7 fF, which puts the comparator and driver delays at 97 and 78 ns at tt, against about
-210 ns in the first, channel-routed drawing of 182 by 388 um. The picture above is made by
+carry 4.6, 4.8, 3.2 and 3.7 fF (both sets from `signoff extract` of the integrator and the Schmitt trigger), and
+the comparator and driver delays are 97.7 and 78.6 ns at tt (comparator_delay_down and _up in the CI run), against
+about 210 ns in the first, channel-routed drawing of 182 by 388 um. The picture above is made by
 `$PYTHON_EXE layout/plot_layout.py build/layout/nerasdm.gds doc/nerasdm_layout.png 700` and is committed with that
 generator.
 
