@@ -172,3 +172,15 @@ proc supply_feeds {x_vss x_vdd edge y_vss y_vdd} {
     foreach y [list 51.7 [expr {$y_vss - 0.2}] [expr {$y_vss + 0.2}]] { via_at via2 $x_vss $y 0.4 }
     foreach y [list 53.1 [expr {$y_vdd - 0.2}] [expr {$y_vdd + 0.2}]] { via_at via2 $x_vdd $y 0.4 }
 }
+
+# PD pin of a top cell on the bias's PD port, from the bias's lift down to the bottom edge, with the kit's
+# antenna diode beside it
+proc pd_pin {net x lift} {
+    paint_box metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$lift + 0.5}]
+    set diode [generate d$net sky130_fd_pr__diode_pw2nd_05v5 [expr {$x + 0.8}] 0.6 {w 0.45 l 0.45}]
+    lassign [bounds [dict get $diode viali]] a b c d
+    set y [expr {($b + $d) / 2}]
+    via_at via1 [expr {($a + $c) / 2}] $y 0.26 0.32
+    paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {($a + $c) / 2 + 0.2}] [expr {$y + 0.2}]
+    pin $net metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
+}

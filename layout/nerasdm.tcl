@@ -71,16 +71,10 @@ if {[catch {
     wire metal3 0.6 $x_pd2 1.6 [lindex $vdd_stripe 0] 1.6
     foreach offset {0.4 1.2} { via_at via3 [expr {[lindex $vdd_stripe 0] + $offset}] 1.6 0.5 }
 
-    # PD1 to the bottom edge, with the kit's antenna diode beside it
-    paint_box metal2 [expr {$x_pd1 - 0.25}] 0 [expr {$x_pd1 + 0.25}] [expr {$y_bias + 0.5}]
-    set diode [generate dpd sky130_fd_pr__diode_pw2nd_05v5 [expr {$x_pd1 + 0.8}] 0.6 {w 0.45 l 0.45}]
-    lassign [bounds [dict get $diode viali]] a b c d
-    set y [expr {($b + $d) / 2}]
-    via_at via1 [expr {($a + $c) / 2}] $y 0.26 0.32
-    paint_box metal2 [expr {$x_pd1 - 0.25}] [expr {$y - 0.2}] [expr {($a + $c) / 2 + 0.2}] [expr {$y + 0.2}]
+    # PD to the bottom edge
+    pd_pin PD $x_pd1 $y_bias
 
     # pins on the boundary
-    pin PD metal2 [expr {$x_pd1 - 0.25}] 0 [expr {$x_pd1 + 0.25}] 0.5
     pin VCM metal2 0 [expr {$y_vcm - 0.25}] 1.0 [expr {$y_vcm + 0.25}]
     pin VIN metal2 0 151.58 1.0 152.18
     pin VREFP metal3 [expr {$core + 81.9}] 0 [expr {$core + 82.5}] 0.6

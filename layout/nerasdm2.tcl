@@ -14,6 +14,8 @@ source [file join [file dirname [info script]] draw.tcl]
 set width 357.48
 set height 153.56
 set centre [expr {$width / 2.0}]
+set x_bias 156.54
+set y_bias 3.0
 
 # Mirror an x about the column's centre line
 proc mirror {x} {
@@ -34,7 +36,7 @@ if {[catch {
     place nerasdm_core xcore2 0 0
     select cell xcore2
     sideways
-    lassign [place nerasdm_bias xbias 156.54 3.0] - - - bias_top
+    lassign [place nerasdm_bias xbias $x_bias $y_bias] - - - bias_top
     place nerasdm_core xcore1 204.44 0
 
     # Set the right gap's columns, mirrored in the left gap
@@ -68,8 +70,8 @@ if {[catch {
     }
 
     # Supply stripes over the macro's height, on the bias's own
-    set vss_stripe {156.74 158.34}
-    set vdd_stripe {158.94 160.54}
+    set vss_stripe [list [expr {$x_bias + 0.2}] [expr {$x_bias + 1.8}]]
+    set vdd_stripe [list [expr {$x_bias + 2.4}] [expr {$x_bias + 4.0}]]
     pin VSS metal4 [lindex $vss_stripe 0] 0 [lindex $vss_stripe 1] $height
     pin VDD metal4 [lindex $vdd_stripe 0] 0 [lindex $vdd_stripe 1] $height
     port VDD use power
@@ -133,16 +135,9 @@ if {[catch {
     pin OUT1 metal2 [expr {$core + 131.93}] 0 [expr {$core + 132.53}] 0.6
     pin OUT2 metal2 [mirror [expr {$core + 132.53}]] 0 [mirror [expr {$core + 131.93}]] 0.6
 
-    # PD1 and PD2 down to the bottom edge, each with the kit's antenna diode beside it
-    foreach net {PD1 PD2} x {170.54 164.98} {
-        paint_box metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 3.5
-        set diode [generate d$net sky130_fd_pr__diode_pw2nd_05v5 [expr {$x + 0.8}] 0.6 {w 0.45 l 0.45}]
-        lassign [bounds [dict get $diode viali]] a b c d
-        set y [expr {($b + $d) / 2}]
-        via_at via1 [expr {($a + $c) / 2}] $y 0.26 0.32
-        paint_box metal2 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {($a + $c) / 2 + 0.2}] [expr {$y + 0.2}]
-        pin $net metal2 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] 0.5
-    }
+    # PD1 and PD2 down to the bottom edge
+    pd_pin PD1 [expr {$x_bias + 14.0}] $y_bias
+    pd_pin PD2 [expr {$x_bias + 8.44}] $y_bias
 
     property FIXED_BBOX "0 0 [expr {round($width * 100)}] [expr {round($height * 100)}]"
 
