@@ -161,12 +161,12 @@ Characteristics
 The schematic columns come from ``make schematic`` of the same day on this tree (``signoff sim signoff/nerasdm.toml
 ... --schematic --corner tt,slow_cold,fast_hot``), the same transistors with no layout. That run ends with an error
 status, because it judges period_typical at every corner that it is given. The extracted columns come from
-``signoff run signoff/nerasdm.toml`` in ``make test``, in the CI run of this tree in a fresh clone (2026-12-21, 27 min 26 s on 8 cores), with
-the whole macro drawn and extracted, bias and pins included. signoff's own tables mark these figures "on the
-schematic", because the benches' kit cells (the PD buffer and the load inverter) are simulated from their
-schematics. The model columns come from ``make model-figures``, which fits the model to the extracted blocks and
-runs the macro's own convert, wake and linearity benches on it. A blank model cell is a figure that the model does
-not represent (supply currents, mismatch, the OTA loop and the bias start-up).
+``signoff run signoff/nerasdm.toml`` in ``make test``, in the CI run of this tree in a fresh clone (2026-12-21, 29
+min 38 s on 8 cores), with the whole macro drawn and extracted, bias and pins included. signoff's own tables mark
+these figures "on the schematic", because the benches' kit cells (the PD buffer and the load inverter) are
+simulated from their schematics. The model columns come from ``make model-figures``, which fits the model to the
+extracted blocks and runs the macro's own convert, wake and linearity benches on it. A blank model cell is a figure
+that the model does not represent (supply currents, mismatch, the OTA loop and the bias start-up).
 
 .. list-table::
    :header-rows: 1
@@ -655,7 +655,7 @@ of reference pins.
      - each channel's output, as OUT of ``nerasdm``
 
 Each figure below is the worst of the two channels, on the whole extracted nerasdm2, from ``signoff run
-signoff/nerasdm.toml`` in the CI run of this tree (``.ci/run`` in a fresh clone, 2026-12-21, 27 min 26 s on 8
+signoff/nerasdm.toml`` in the CI run of this tree (``.ci/run`` in a fresh clone, 2026-12-21, 29 min 38 s on 8
 cores). The offset at slow_cold and fast_hot comes from ``make offset-corners`` of the same day.
 
 .. list-table:: Rows of nerasdm2, worst of the two channels

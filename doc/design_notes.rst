@@ -677,4 +677,5 @@ CI at 44 minutes
    channel (90 s at tt), the modes bench runs without the one-channel macro (4 min 39 s at tt against
    8 to 9), and the nerasdm2 benches are listed first, the longest at the top, so that they start first.
    The row holds the current within 0.2 uA either way, since a channel in PD may also draw a little
-   less than the one-channel macro's idle second channel. The CI run after the change took 27 min 26 s.
+   less than the one-channel macro's idle second channel. The CI run after the change took 27 min 26 s, and the last
+   one, after behaviour-preserving clean-ups, 29 min 38 s with the same figures.

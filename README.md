@@ -34,7 +34,7 @@ the counting logic, the model's parameters and the main curves, is [doc/datashee
 
 The whole macro is drawn (bias, core and top cell with its pins and LEF) and extracted. Every row is signed off on
 the whole extracted macro in the run `signoff run signoff/nerasdm.toml` of `make test`, in the CI run of this tree
-(`.ci/run` in a fresh clone with an empty home folder, 2026-12-21, 27 min 26 s on 8 cores), which ended SIGNOFF
+(`.ci/run` in a fresh clone with an empty home folder, 2026-12-21, 29 min 38 s on 8 cores), which ended SIGNOFF
 PASS with its six planted faults caught. The drawn bias, core and both macros each ended SIGNOFF PASS in their own
 configurations in the same run. signoff's own tables mark the macro's figures "on the schematic", because the
 benches' kit cells (the PD buffer and the load inverter) are simulated from their schematics. The schematic columns
@@ -173,7 +173,7 @@ nerasdm, with its second channel held in PD.
 
 Each figure below is the worst of the two channels. The rows are the project's own, in `signoff/nerasdm.toml`
 beside the specification's, with the specification's limits wherever it names one. They come from the whole
-extracted nerasdm2 in the CI run of this tree (`.ci/run` in a fresh clone, 2026-12-21, 27 min 26 s on 8 cores),
+extracted nerasdm2 in the CI run of this tree (`.ci/run` in a fresh clone, 2026-12-21, 29 min 38 s on 8 cores),
 except the offset at slow_cold and fast_hot, which comes from `make offset-corners` of the same day.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
