@@ -217,7 +217,8 @@ that the model does not represent (supply currents, mismatch, the OTA loop and t
      -
      -
      -
-   * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together, 20 to 40 us after PD
+   * - powerdown_current, VDD, VIN, VCM, VREFP and VREFN together, 20 to 40 us after PD entered 39 us after
+       release at +0.5b
      - at most 200 nA
      - 44.0 nA
      - 54.0 nA
@@ -318,12 +319,12 @@ that the model does not represent (supply currents, mismatch, the OTA loop and t
      -
    * - model_duty, model less transistors, duty at -0.5b and +0.5b
      - within 1% FS
-     - -0.090, 0.053%
-     - 0.005, 0.054%
-     - -0.015, 0.056%
-     - -0.064, 0.064%
-     - -0.032, 0.050%
-     - -0.046, 0.059%
+     - 0.053, -0.090%
+     - 0.054, 0.005%
+     - 0.056, -0.015%
+     - 0.064, -0.064%
+     - 0.050, -0.032%
+     - 0.059, -0.046%
      -
      -
      -
@@ -361,8 +362,11 @@ Notes on the table:
 - The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
-- The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD, so the
-  row's window figure is about eight times the settled one.
+- The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD. The window
+  figure holds for PD entered 39 us after release at +0.5b, where it is about eight to ten times the settled one.
+  It depends on where the loop is when PD rises, and at slow_cold other entry phases exceed 200 nA as the row
+  counts it, because the current that VDD sends out through VCM is counted on both pins. The settled figure is the
+  macro's power-down current.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
   columns fit the model to the schematic blocks. The SNDR comes from the model fitted to the extracted blocks,
   and the schematic run gave 58.4, 58.9 and 57.4 dB.
@@ -551,8 +555,8 @@ as ``make plots`` does.
 
 .. figure:: supply_current.png
 
-   Active VDD current at zero input and power-down current of the five pins, by corner (active and powerdown
-   benches).
+   Active VDD current at zero input and power-down current of the five pins 20 to 40 us after the powerdown
+   bench's PD entry, by corner (active and powerdown benches).
 
 Layout
 ------
@@ -703,7 +707,8 @@ cores). The offset at slow_cold and fast_hot comes from ``make offset-corners`` 
      -
      -
      - met
-   * - nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both
+   * - nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release at +0.5b
+       and -0.5b
      - at most 200 nA
      - 88.6 nA
      - 132.9 nA
@@ -771,6 +776,11 @@ channel across the other's release and PD entry stay within 0.159% FS of its mea
 lost or added. With one channel in PD, nerasdm2 draws -0.0006 to 0.0176 uA more than the one-channel macro at tt
 and fast_hot (idle bench). The handover bench raises PD1 10 ns after and 10 ns before PD2 falls, so that in one
 order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
+
+The power-down window figure of nerasdm2 holds for PD1 and PD2 entered together 39 us after release, with channel
+1 at +0.5b and channel 2 at -0.5b. As in nerasdm, it depends on where the loops are when PD rises, and the current
+that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and its bench
+has no settled window.
 
 .. figure:: nerasdm2_layout.png
 

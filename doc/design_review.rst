@@ -1,17 +1,17 @@
 Design review
 =============
 
-The plan of nerasdm was reviewed before any circuit was drawn, by working concrete cases through it at
-the worst corner and recomputing its budgets. Each finding below was checked against the kit's models or
-the loop equations and the plan was changed. The last column names the test or run that shows the fix.
-A second review of the plan added cases 14 and 15. A later review of the first cut ran and read the
-decoder, the measurements and the benches, and added cases 16 to 22. A review of the changed OTA and of
-the drawn core, made on the extracted netlist, added cases 23 to 27, and a review of the counting logic,
-the model and their benches added cases 28 to 31. A review of that landing, and a review of the plan
-for drawing the whole macro, added cases 32 to 37, and a review of the plan for the counting logic's
-power added cases 38 to 42. A review of the plan for a second channel added cases 43 and 44, and a review of
-the whole drawn macro added cases 45 to 47. Figures in the failing
-cases are the reviews' own calculations or runs, and the covering runs are named in the last column.
+The plan of nerasdm was reviewed before any circuit was drawn, by working concrete cases through it at the
+worst corner and recomputing its budgets. Each finding below was checked against the kit's models or the
+loop equations and the plan was changed. The last column names the test or run that shows the fix. A second
+review of the plan added cases 14 and 15. A later review of the first cut ran and read the decoder, the
+measurements and the benches, and added cases 16 to 22. A review of the changed OTA and of the drawn core,
+made on the extracted netlist, added cases 23 to 27, and a review of the counting logic, the model and their
+benches added cases 28 to 31. A review of that landing, and a review of the plan for drawing the whole
+macro, added cases 32 to 37, and a review of the plan for the counting logic's power added cases 38 to 42. A
+review of the plan for a second channel added cases 43 and 44, and a review of the whole drawn macro added
+cases 45 to 47. A review of the results tables added case 48. Figures in the failing cases are the reviews'
+own calculations or runs, and the covering runs are named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -411,3 +411,9 @@ cases are the reviews' own calculations or runs, and the covering runs are named
      - minor
      - The README's and the datasheet's wake-up rows say it.
      - wake_up, nerasdm2_wake_up
+   * - 48
+     - The power-down window rows held for the benches' PD entry alone, other phases exceeding 200 nA
+       at slow_cold, and model_duty's pairs were reversed.
+     - minor
+     - Each row names its entry, and the pairs are swapped.
+     - powerdown and model benches

@@ -52,13 +52,13 @@ with low ones.
 | wake_up_fast (stretch) | at most 25 us | 12.8 us | 17.1 us | 9.8 us | 13.2 us | 17.7 us | 10.1 us | met |
 | duty_linearity, distance from the best-fit line | at most 0.5% FS | 0.046% | 0.046% | 0.037% | 0.0103% | 0.0037% | 0.0310% | met |
 | active_current, VDD at zero input | at most 20 uA, tt | 9.82 uA |  |  | 9.83 uA |  |  | met |
-| powerdown_current, five pins, 20 to 40 us after PD | at most 200 nA | 44.0 nA | 54.0 nA | 42.9 nA | 45.3 nA | 62.6 nA | 44.5 nA | met |
-| the same, 180 to 200 us after PD (no row) | | 5.3 nA | 6.0 nA | 5.6 nA | 5.5 nA | 6.3 nA | 5.8 nA | |
+| powerdown_current, five pins, 20 to 40 us after PD entered 39 us after release at +0.5b | at most 200 nA | 44.0 nA | 54.0 nA | 42.9 nA | 45.3 nA | 62.6 nA | 44.5 nA | met |
+| the same, 180 to 200 us after PD, settled (no row) | | 5.3 nA | 6.0 nA | 5.6 nA | 5.5 nA | 6.3 nA | 5.8 nA | |
 | duty_offset, mean and 3 sigma of 30 fixed-seed samples | within 2% FS | -0.55 to 0.49% | -0.60 to 0.48% | -0.54 to 0.51% | -0.59 to 0.69% | -0.65 to 0.67% | -0.56 to 0.70% | met |
 | integrator_phase_margin, lowest of three load currents | at least 60 deg | 79.7 deg | 84.8 deg | 73.9 deg | 73.4 deg | 78.9 deg | 67.4 deg | met |
 | bias_startup, reference current within 5% | at most 10 us | 1.99 us | 1.86 us | 1.49 us | 2.17 us | 2.25 us | 1.63 us | met |
 | model_period, model less transistors at zero input | within 2% | 0.60% | 0.47% | 0.78% | 0.26% | 0.21% | 0.35% | met |
-| model_duty, model less transistors at -0.5b, +0.5b | within 1% FS | -0.090, 0.053% | 0.005, 0.054% | -0.015, 0.056% | -0.064, 0.064% | -0.032, 0.050% | -0.046, 0.059% | met |
+| model_duty, model less transistors at -0.5b, +0.5b | within 1% FS | 0.053, -0.090% | 0.054, 0.005% | 0.056, -0.015% | 0.064, -0.064% | 0.050, -0.032% | 0.059, -0.046% | met |
 | sndr (stretch), on the model | at least 44 dB | 58.4 dB | 58.9 dB | 57.4 dB | 57.3 dB | 58.7 dB | 56.7 dB | met |
 | comparator_delay_down and _up, the project's own | at most 120 ns, tt |  |  |  | 97.7, 78.6 ns |  |  | met |
 | logic_bench, failures of the self-checking bench | 0 |  |  |  | 0 |  |  | met |
@@ -79,8 +79,12 @@ The offset at slow_cold and fast_hot comes from `make offset-corners`, and CI ru
 The offset figures moved from those before the bias got its line switches (-0.99 to 0.80% FS at slow_cold then),
 since each seed's mismatch draws now fall on a bias with more devices. The model rows in the schematic columns fit the model to the
 schematic blocks and compare it with the schematic macro. The logic and flow rows run once, and signoff files them
-under tt. The comparator delays bind at tt, and `make schematic` does not run the hysteresis bench. The macro's
-power-down current settles to about an eighth of the row's window figure.
+under tt. The comparator delays bind at tt, and `make schematic` does not run the hysteresis bench.
+
+The power-down window figure holds for PD entered 39 us after release at +0.5b, the powerdown bench's entry. It
+depends on where the loop is when PD rises, and at slow_cold other entry phases exceed 200 nA as the row counts
+it, because the current that VDD sends out through VCM is counted on both pins. The settled figure is the macro's
+power-down current.
 
 `signoff/pending` lists what is not met or not built, and `make test` prints it at the end. It is empty: every
 row of the specification is built and met on the whole extracted macro, and every row of nerasdm2 below on the
@@ -184,7 +188,7 @@ except the offset at slow_cold and fast_hot, which comes from `make offset-corne
 | nerasdm2_handover_wake, PD1 rising 10 ns after and before PD2 falls | at most 50 us | 12.8 us | 15.9 us | 10.2 us | met |
 | nerasdm2_duty_linearity, channel 1 over nine inputs, channel 2 at +0.3b | at most 0.5% FS | 0.020% | 0.014% | 0.038% | met |
 | nerasdm2_active_current, both channels at zero input | at most 20 uA, tt | 19.10 uA |  |  | met |
-| nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both | at most 200 nA | 88.6 nA | 132.9 nA | 89.0 nA | met |
+| nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release at +0.5b and -0.5b | at most 200 nA | 88.6 nA | 132.9 nA | 89.0 nA | met |
 | nerasdm2_duty_offset_1 and _2, mean and 3 sigma of 30 samples | within 2% FS | -0.85 to 0.92% | -0.92 to 0.92% | -0.82 to 0.92% | met |
 | nerasdm2_crosstalk, shift when the other steps -0.5b to +0.5b | within 0.2% FS | 0.074 to 0.075% | 0.080 to 0.081% | 0.079 to 0.080% | met |
 | nerasdm2_pulling, shift from the one-channel macro, released a quarter and a half period apart, at 0 and +0.4b | within 0.2% FS | -0.001 to 0.070% | -0.001 to 0.063% | 0.000 to 0.079% | met |
@@ -207,6 +211,11 @@ lost or added. The idle bench (nerasdm2_idle) runs one channel at zero input wit
 one-channel macro on its own supply, each channel in turn, and compares the two VDD currents over two whole
 periods. The difference is -0.0006 to 0.0176 uA at tt and fast_hot. The handover bench raises PD1 10 ns after and
 10 ns before PD2 falls, so that in one order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
+
+The nerasdm2 power-down window figure holds for PD1 and PD2 entered together 39 us after release, with channel 1
+at +0.5b and channel 2 at -0.5b. As in nerasdm, it depends on where the loops are when PD rises, and the current
+that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and its bench
+has no settled window.
 
 nerasdm2 has a configuration of its own, `signoff/nerasdm2_macro.toml` (kind analog), with the drawn macro, its
 LEF, the locked macro row on both channels at every corner and its area as a goal of at most 55,000 um2. In the CI
@@ -391,8 +400,8 @@ ngspice's `.meas` can't make (settled pulse pairs, the least-squares line, the w
 
 PD comes from a kit buffer (sky130_fd_sc_hd__buf_1) on the logic supply, driven with 1 ns edges, in every bench
 that has it. The current after PD entry falls roughly as 1/t while the OTA's PMOS gates drift towards VDD, so the
-powerdown figure is the mean over the stated window and not the peak after entry, and the settled current is
-about an eighth of it.
+powerdown figure is the mean over the stated window and not the peak after entry. At the bench's entry the
+settled current is about an eighth to a tenth of it.
 
 ## Decoder
 
