@@ -362,11 +362,11 @@ Notes on the table:
 - The extracted offset at slow_cold and fast_hot comes from ``make offset-corners``. CI runs the offset bench at
   tt alone.
 - The active current at slow_cold and fast_hot comes from ``make currents``, since the limit binds at tt only.
-- The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD. The window
-  figure holds for PD entered 39 us after release at +0.5b, where it is about eight to ten times the settled one.
-  It depends on where the loop is when PD rises, and at slow_cold other entry phases exceed 200 nA as the row
-  counts it, because the current that VDD sends out through VCM is counted on both pins. The settled figure is the
-  macro's power-down current.
+- The power-down current falls roughly as 1/t after PD while the OTA's PMOS gates drift towards VDD, so at the
+  bench's entry the window figure is about eight to ten times the settled one. The window figure depends on where
+  the loop is when PD rises, and at slow_cold other entry phases exceed 200 nA as the row counts it, because the
+  current that VDD sends out through VCM is counted on both pins. The settled figure is the macro's power-down
+  current.
 - The model rows compare the model fitted to one set of blocks with the same transistors, so the schematic
   columns fit the model to the schematic blocks. The SNDR comes from the model fitted to the extracted blocks,
   and the schematic run gave 58.4, 58.9 and 57.4 dB.
@@ -707,8 +707,8 @@ cores). The offset at slow_cold and fast_hot comes from ``make offset-corners`` 
      -
      -
      - met
-   * - nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release at +0.5b
-       and -0.5b
+   * - nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release, channel 1
+       at +0.5b and channel 2 at -0.5b
      - at most 200 nA
      - 88.6 nA
      - 132.9 nA
@@ -777,10 +777,9 @@ lost or added. With one channel in PD, nerasdm2 draws -0.0006 to 0.0176 uA more 
 and fast_hot (idle bench). The handover bench raises PD1 10 ns after and 10 ns before PD2 falls, so that in one
 order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
 
-The power-down window figure of nerasdm2 holds for PD1 and PD2 entered together 39 us after release, with channel
-1 at +0.5b and channel 2 at -0.5b. As in nerasdm, it depends on where the loops are when PD rises, and the current
-that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and its bench
-has no settled window.
+As in nerasdm, the nerasdm2 power-down window figure depends on where the loops are when PD rises, and the
+current that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and
+its bench has no settled window.
 
 .. figure:: nerasdm2_layout.png
 

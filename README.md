@@ -81,10 +81,9 @@ since each seed's mismatch draws now fall on a bias with more devices. The model
 schematic blocks and compare it with the schematic macro. The logic and flow rows run once, and signoff files them
 under tt. The comparator delays bind at tt, and `make schematic` does not run the hysteresis bench.
 
-The power-down window figure holds for PD entered 39 us after release at +0.5b, the powerdown bench's entry. It
-depends on where the loop is when PD rises, and at slow_cold other entry phases exceed 200 nA as the row counts
-it, because the current that VDD sends out through VCM is counted on both pins. The settled figure is the macro's
-power-down current.
+The power-down window figure depends on where the loop is when PD rises, and at slow_cold other entry phases
+exceed 200 nA as the row counts it, because the current that VDD sends out through VCM is counted on both pins.
+The settled figure is the macro's power-down current.
 
 `signoff/pending` lists what is not met or not built, and `make test` prints it at the end. It is empty: every
 row of the specification is built and met on the whole extracted macro, and every row of nerasdm2 below on the
@@ -188,7 +187,7 @@ except the offset at slow_cold and fast_hot, which comes from `make offset-corne
 | nerasdm2_handover_wake, PD1 rising 10 ns after and before PD2 falls | at most 50 us | 12.8 us | 15.9 us | 10.2 us | met |
 | nerasdm2_duty_linearity, channel 1 over nine inputs, channel 2 at +0.3b | at most 0.5% FS | 0.020% | 0.014% | 0.038% | met |
 | nerasdm2_active_current, both channels at zero input | at most 20 uA, tt | 19.10 uA |  |  | met |
-| nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release at +0.5b and -0.5b | at most 200 nA | 88.6 nA | 132.9 nA | 89.0 nA | met |
+| nerasdm2_powerdown_current, six pins, 20 to 40 us after PD of both, entered 39 us after release, channel 1 at +0.5b and channel 2 at -0.5b | at most 200 nA | 88.6 nA | 132.9 nA | 89.0 nA | met |
 | nerasdm2_duty_offset_1 and _2, mean and 3 sigma of 30 samples | within 2% FS | -0.85 to 0.92% | -0.92 to 0.92% | -0.82 to 0.92% | met |
 | nerasdm2_crosstalk, shift when the other steps -0.5b to +0.5b | within 0.2% FS | 0.074 to 0.075% | 0.080 to 0.081% | 0.079 to 0.080% | met |
 | nerasdm2_pulling, shift from the one-channel macro, released a quarter and a half period apart, at 0 and +0.4b | within 0.2% FS | -0.001 to 0.070% | -0.001 to 0.063% | 0.000 to 0.079% | met |
@@ -212,10 +211,9 @@ one-channel macro on its own supply, each channel in turn, and compares the two 
 periods. The difference is -0.0006 to 0.0176 uA at tt and fast_hot. The handover bench raises PD1 10 ns after and
 10 ns before PD2 falls, so that in one order both are high for 10 ns, and channel 2 wakes in 9.8 to 15.9 us.
 
-The nerasdm2 power-down window figure holds for PD1 and PD2 entered together 39 us after release, with channel 1
-at +0.5b and channel 2 at -0.5b. As in nerasdm, it depends on where the loops are when PD rises, and the current
-that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and its bench
-has no settled window.
+As in nerasdm, the nerasdm2 power-down window figure depends on where the loops are when PD rises, and the
+current that VDD sends out through VCM is counted on both pins. Other entry phases were not run for nerasdm2, and
+its bench has no settled window.
 
 nerasdm2 has a configuration of its own, `signoff/nerasdm2_macro.toml` (kind analog), with the drawn macro, its
 LEF, the locked macro row on both channels at every corner and its area as a goal of at most 55,000 um2. In the CI
